@@ -1,0 +1,36 @@
+* bl_bias: bit-line load reference, I_ref = V_T / R_ref mirrored from V2V
+.subckt bl_bias pbias ib v2v vdd vss
+
+* replica sense inverter, input tied to output
+* Same devices as the column sense inverter in dout_buffer, so vt is its trip point.
+xmn_rep vt vt vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmp_rep vt vt v2v v2v sg13_hv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* loop amplifier
+* out rises with inp, so pbias rises and I_ref falls when vr is above vt.
+xota sense vt pbias ib vss vdd vss ota
+
+* reference unit
+* 4.3 uA at gm/ID 5, L 0.5 (tt 25 C, 4.8 uA/um), the unit of the dout_buffer loads
+xmp_ref mref pbias v2v v2v sg13_hv_pmos w=0.9u l=0.5u as=0.27p ad=0.27p ps=2.4u pd=2.4u
+* one unit of the load switch, held on, so the unit sees the drain voltage of a load at the flip
+xmsw_ref vr vss mref v2v sg13_hv_pmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
+* R_ref, 184 kohm of rppd in four segments
+xrref1 vr rr1 vss rppd w=0.5u l=90u
+xrref2 rr1 rr2 vss rppd w=0.5u l=90u
+xrref3 rr2 rr3 vss rppd w=0.5u l=90u
+xrref4 rr3 vss vss rppd w=0.5u l=90u
+
+* pbias decoupling to V2V, 10 pF of hv PMOS gate in inversion
+* It holds pbias against the channel charge that the load switches release at the start of
+* a read, which the idle OTA would take microseconds to return, and lets the loads follow
+* a V2V droop.
+xmcdec v2v pbias v2v v2v sg13_hv_pmos w=20u l=10u m=11 as=6p ad=6p ps=40.6u pd=40.6u
+
+* wire estimates
+* rwsense is also where the loop probe opens the loop.
+rwsense vr sense 10
+cwvr vr vss 10f
+cwpbias pbias vss 50f
+.ends bl_bias

@@ -1,0 +1,91 @@
+* v2v_reg: 2.0 V read rail, OTA and hv PMOS pass device with a 2-bit trim, read boost and bleed
+.subckt v2v_reg vref v2v trim0 trim1 rden ib vddd vdd vss
+
+* error amplifier
+xota fbs vref gate ib boost vdd vss ota
+
+* pass device
+* 0.6 mA within 0.3 V at ss -40 C, 2.3 V: Ron*W 9.4 kohm um at Vgs 2.0 V, so 235 ohm
+xmpass v2v gate vdd vdd sg13_hv_pmos w=40u l=0.5u ng=4 as=12p ad=12p ps=81u pd=81u
+
+* output capacitor, about 50 pF
+* hv gate oxide near 4.6 fF/um^2 in inversion
+xmcout vss v2v vss vss sg13_hv_nmos w=2400u l=5u ng=240 as=720p ad=720p ps=4900u pd=4900u
+
+* feedback divider
+* Top diode in its own p-well with the body on its source, so both diodes have Vgs = VREF.
+* 2 uA at Vgs 1.0 V (tt 25 C) needs W/L = 1/4
+xmtop v2v v2v fb fb sg13_hv_nmos w=5u l=20u as=1.5p ad=1.5p ps=10.6u pd=10.6u
+xmbot fb fb vss vss sg13_hv_nmos w=3u l=20u as=0.9p ad=0.9p ps=6.6u pd=6.6u
+
+* trim segments
+* Code 00 matches the top diode; trim1 removes two units and trim0 adds one, about 2 % a unit.
+xmtrim1 fb fb st1 vss sg13_hv_nmos w=2u l=20u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmtrim0 fb fb st0 vss sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xinvt trim1b trim1 vddd vss sg13g2_inv_1
+xmst1 st1 trim1b vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmst0 st0 trim0 vss vss sg13_lv_nmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+
+* compensation
+* Rz and Cz put a zero under the crossover. The boost shorts Rb, because the boosted OTA
+* would otherwise cross above the pole of the pass gate.
+xrza gate za vss rppd w=1u l=162u b=0
+xrzb za zb vss rhigh w=1u l=280u b=0
+xmtgn za boost zb vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmtgp za boostb zb vdd sg13_hv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xcz zb vdd cap_cmim w=75.3u l=75.3u
+
+* read window
+* The hold node charges while rden is high and decays through 1.5 Mohm and 2 pF.
+* The boost ends as it crosses half of vddd, about 2 us after rden falls. The bleed
+* ends earlier, at the high trip of a skewed inverter, so the boosted loop brings
+* the pass gate to its idle level before the OTA drops back to its idle bias.
+xinvr rdenb rden vddd vss sg13g2_inv_1
+xmhold hold rdenb vddd vddd sg13_lv_pmos w=2u l=0.13u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xrhold hold vss vss rhigh w=0.5u l=53u b=9
+xchold hold vss cap_cmim w=36.5u l=36.5u
+xinvh1 holdb hold vddd vss sg13g2_inv_1
+xinvh2 window holdb vddd vss sg13g2_inv_1
+xmsk1 bleedwb hold vss vss sg13_lv_nmos w=0.15u l=2u as=0.045p ad=0.045p ps=0.9u pd=0.9u
+xmsk2 bleedwb hold vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xinvh3 bleedw bleedwb vddd vss sg13g2_inv_1
+
+* level shift to vdd
+* Strong hv NMOS against weak PMOS, since the inputs reach only 1.08 V at ss -40 C.
+xmls1 ls1 window vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmls2 ls2 holdb vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmlp1 ls1 ls2 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmlp2 ls2 ls1 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+
+* start-up pull-down
+* A copy of the bottom diode at a fifth of its width against a 0.125 uA source, so det
+* rises while V2V is below about 1.7 V. It then pulls Cz, and so the pass gate, down with
+* 5 uA, since the idle OTA would take tens of microseconds to slew Cz.
+xmdn pr ib vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmdp pr pr vdd vdd sg13_hv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmdq det pr vdd vdd sg13_hv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmdd det fb vss vss sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmsu1 zb det su vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmsu2 su ib vss vss sg13_hv_nmos w=40u l=4u ng=4 as=12p ad=12p ps=81u pd=81u
+
+* boost drive
+xmbn1 boostb ls2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmbp1 boostb ls2 vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmbn2 boost boostb vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmbp2 boost boostb vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* bleed, 50 uA at 2.0 V
+xmlb1 lb1 bleedw vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmlb2 lb2 bleedwb vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmlq1 lb1 lb2 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmlq2 lb2 lb1 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xrbleed v2v bleed vss rppd w=1u l=154u b=0
+xmbleed bleed lb2 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+
+* wire estimates
+* rwfb also serves as the break point of the loop probe in the loops testbench.
+rwfb fb fbs 10
+cwfb fbs vss 10f
+cwgate gate vss 20f
+cwv2v v2v vss 100f
+.ends v2v_reg

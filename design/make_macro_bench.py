@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""Writes the whole-macro testbenches: macro (program, verify, read back), readback (read a
+preset pattern), pvr (program-verify-read of weak and good blows), access (read timing) and
+stress (device voltages while reading at vdd and programming at vprog)."""
+
+import pathlib
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+
+# Pattern: byte 1 has fewer ones than byte 0, so a stale data latch would fail its verify.
+PATTERN = [0xE7, 0x21, 0x5A, 0x90]
+
+EDGE = 1e-9
+SETUP = 20e-9
+BLOW_PULSE = 1.0e-6
+LATCH_PULSE = 100e-9
+PULSE_GAP = 50e-9
+READ_WIDTH = 300e-9
+SAMPLE_AFTER = 280e-9
+READ_GAP = 200e-9
+START = 1.0e-6
+SUPPLY_STEP = 1.0e-6
+
+INPUTS = ["a0", "a1", "a2", "a3", "a4", "din", "pgm", "rd", "tm_en"]
+
+
+class Waves:
+    """Piecewise-linear logic waveforms with 1 ns edges, in units of {vddd}."""
+
+    def __init__(self):
+        self.points = {name: [(0.0, 0)] for name in INPUTS}
+
+    def set(self, name, time, level):
+        last_time, last_level = self.points[name][-1]
+        if level == last_level:
+            return
+        if time <= last_time:
+            raise ValueError(f"{name} steps back in time at {time}")
+        self.points[name] += [(time, last_level), (time + EDGE, level)]
+
+    def address(self, time, row, column):
+        value = row * 8 + column
+        for bit in range(5):
+            self.set(f"a{bit}", time, (value >> bit) & 1)
+
+    def source(self, name):
+        pairs = " ".join(f"{t * 1e9:.3f}n {{{level}*vddd}}" for t, level in self.points[name])
+        return f"v{name} {name}_src 0 pwl({pairs})\nr{name} {name}_src {name} 1k"
+
+
+def program_and_read(waves):
+    """Returns the sample list [(time, kind, row, expected)] and the end time."""
+    samples = []
+    t = START
+    for row, byte in enumerate(PATTERN):
+        for column in range(8):
+            bit = (byte >> column) & 1
+            waves.address(t, row, column)
+            waves.set("din", t, bit)
+            waves.set("pgm", t + SETUP, 1)
+            t += SETUP + (BLOW_PULSE if bit else LATCH_PULSE)
+            waves.set("pgm", t, 0)
+            t += PULSE_GAP
+        waves.set("din", t, 0)
+        waves.set("tm_en", t, 1)
+        waves.set("rd", t + SETUP, 1)
+        samples.append((t + SETUP + SAMPLE_AFTER, "verify", row, 1))
+        t += SETUP + READ_WIDTH
+        waves.set("rd", t, 0)
+        waves.set("tm_en", t + SETUP, 0)
+        t += SETUP + READ_GAP
+    read_start = t + SUPPLY_STEP
+    t = read_start
+    for row, byte in enumerate(PATTERN):
+        waves.address(t, row, 0)
+        waves.set("rd", t + SETUP, 1)
+        samples.append((t + SETUP + SAMPLE_AFTER, "read", row, byte))
+        t += SETUP + READ_WIDTH
+        waves.set("rd", t, 0)
+        t += READ_GAP
+    return samples, read_start, t
+
+
+def read_only(waves):
+    samples = []
+    t = START
+    for row, byte in enumerate(PATTERN):
+        waves.address(t, row, 0)
+        waves.set("rd", t + SETUP, 1)
+        samples.append((t + SETUP + SAMPLE_AFTER, "read", row, byte))
+        t += SETUP + READ_WIDTH
+        waves.set("rd", t, 0)
+        t += READ_GAP
+    return samples, t
+
+
+def measurements(samples):
+    lines = ["let bit_errors = 0"]
+    for index, (time, kind, row, expected) in enumerate(samples):
+        at = f"at={time * 1e9:.3f}n"
+        lines.append(f"meas tran vddd{index} find v(vddd) {at}")
+        if kind == "verify":
+            lines.append(f"meas tran pfb{index} find v(pfb) {at}")
+            lines.append(f"let bit_errors = bit_errors + (pfb{index} lt vddd{index} / 2)")
+            continue
+        for column in range(8):
+            name = f"dout{index}_{column}"
+            lines.append(f"meas tran {name} find v(dout{column}) {at}")
+            if (expected >> column) & 1:
+                lines.append(f"let bit_errors = bit_errors + ({name} lt vddd{index} / 2)")
+            else:
+                lines.append(f"let bit_errors = bit_errors + ({name} gt vddd{index} / 2)")
+    lines.append("print bit_errors")
+    for index, (time, kind, row, expected) in enumerate(samples):
+        if kind == "read":
+            bits = " + ".join(f"{2 ** c} * (dout{index}_{c} gt vddd{index} / 2)" for c in range(8))
+            lines.append(f"let read_row{row} = {bits}")
+            lines.append(f"print read_row{row}")
+    return "\n".join(lines)
+
+
+DUT = """\
+xdut vdd vddd 0 vref trim0 trim1 a0 a1 a2 a3 a4 din pgm rd tm_en rstb
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb trimlink {params}
+
+* supplies and reference
+vvddd vddd_src 0 {{vddd}}
+rvddd vddd_src vddd 1
+vvref vref_src 0 1.0
+rvref vref_src vref 1k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vrstb rstb_src 0 {{vddd}}
+rrstb rstb_src rstb 1k
+
+* output loads, one standard-cell input and wire each
+{loads}
+"""
+
+
+def loads():
+    lines = []
+    for name in [f"dout{c}" for c in range(8)] + ["pfb"]:
+        lines.append(f"xload_{name} {name}_load {name} vddd 0 sg13g2_inv_1")
+        lines.append(f"cwire_{name} {name} 0 10f")
+    return "\n".join(lines)
+
+
+def macro_deck():
+    waves = Waves()
+    samples, read_start, end = program_and_read(waves)
+    supply = (f"vvdd vdd_src 0 pwl(0 {{vprog}} {read_start * 1e9 - 1000:.3f}n {{vprog}} "
+              f"{read_start * 1e9 - 200:.3f}n {{vdd}})\nrvdd vdd_src vdd 1")
+    return "\n".join([
+        "trimlink whole-macro testbench: program a pattern at vprog, verify each byte, read back at vdd",
+        "* Generated by design/make_macro_bench.py; edit the generator, not this file.",
+        "",
+        DUT.format(params="", loads=loads()),
+        supply,
+        "",
+        "* host inputs",
+        *[waves.source(name) for name in INPUTS],
+        "",
+        f".tran 2n {end * 1e9:.0f}n 0 20n",
+        ".control",
+        "run",
+        measurements(samples),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def readback_deck():
+    waves = Waves()
+    samples, end = read_only(waves)
+    params = " ".join(f"row{row}={byte}" for row, byte in enumerate(PATTERN))
+    return "\n".join([
+        "trimlink readback testbench: read a preset pattern at vdd",
+        "* Generated by design/make_macro_bench.py; edit the generator, not this file.",
+        "",
+        DUT.format(params=params, loads=loads()),
+        "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1",
+        "",
+        "* host inputs",
+        *[waves.source(name) for name in INPUTS],
+        "",
+        f".tran 2n {end * 1e9:.0f}n 0 20n",
+        ".control",
+        "run",
+        measurements(samples),
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def pvr_deck():
+    """Every case loads the data latches with ones, then runs one program-verify-read of row 0."""
+    waves = Waves()
+    t = START
+    for column in range(8):
+        waves.address(t, 0, column)
+        waves.set("din", t, 1)
+        waves.set("pgm", t + SETUP, 1)
+        t += SETUP + LATCH_PULSE
+        waves.set("pgm", t, 0)
+        t += PULSE_GAP
+    waves.set("din", t, 0)
+    waves.set("tm_en", t, 1)
+    waves.set("rd", t + SETUP, 1)
+    sample = t + SETUP + SAMPLE_AFTER
+    t += SETUP + READ_WIDTH
+    waves.set("rd", t, 0)
+    end = t + 50e-9
+    at = f"at={sample * 1e9:.3f}n"
+    cases = []
+    for weak in list(range(8)) + [None]:
+        for column in range(8):
+            value = "10k" if column == weak else "50k"
+            cases.append(f"alter @r.xdut.xarray.xf_0_{column}.rb[resistance] = {value}")
+        figure = "pfb_50k_level" if weak is None else "pfb_10k_level"
+        cases += [
+            f"tran 2n {end * 1e9:.0f}n 0 20n",
+            f"meas tran pfb_level find v(pfb) {at}",
+            f"meas tran vddd_level find v(vddd) {at}",
+            f"let {figure} = pfb_level / vddd_level",
+            f"print {figure}",
+        ]
+    return "\n".join([
+        "trimlink program-verify-read testbench: one link blown only to 10 kohm, then a byte at 50 kohm",
+        "* Generated by design/make_macro_bench.py; edit the generator, not this file.",
+        "",
+        DUT.format(params="row0=255 r_blown=50k", loads=loads()),
+        "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1",
+        "",
+        "* host inputs",
+        *[waves.source(name) for name in INPUTS],
+        "",
+        ".control",
+        *cases,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def access_deck():
+    """Reads row 1 (0xAA) and then row 0 (0x55), so every DOUT bit moves on the second read."""
+    waves = Waves()
+    t = START
+    starts = []
+    for row in (1, 0):
+        waves.address(t, row, 0)
+        waves.set("rd", t + SETUP, 1)
+        starts.append(t + SETUP)
+        t += SETUP + READ_WIDTH
+        waves.set("rd", t, 0)
+        t += READ_GAP
+    second = starts[1]
+    settled = second + READ_WIDTH - 2e-9
+    lines = [f"meas tran vddd_level find v(vddd) at={second * 1e9:.3f}n"]
+    lines += [
+        "meas tran v2v_strobe_v find v(xdut.v2v) when v(xdut.xcontrol.strobe)=0.5*vddd_level fall=2",
+        f"meas tran v2v_settled_v find v(xdut.v2v) at={settled * 1e9:.3f}n",
+        "let v2v_strobe_error_pct = 100 * (v2v_strobe_v - v2v_settled_v) / v2v_settled_v",
+        "print v2v_strobe_v v2v_settled_v v2v_strobe_error_pct",
+    ]
+    lines.append(f"meas tran t_rd when v(rd)=0.5*vddd_level rise=2")
+    # A bit that ends on the wrong level counts as a read that never completed.
+    for column in range(8):
+        edge, wrong = ("rise", "lt") if column % 2 == 0 else ("fall", "gt")
+        lines.append(f"meas tran t_dout{column} when v(dout{column})=0.5*vddd_level "
+                     f"{edge}=last td={second * 1e9:.3f}n")
+        lines.append(f"meas tran end_dout{column} find v(dout{column}) at={(t - 1e-9) * 1e9:.3f}n")
+        lines.append(f"let t_access_ns = (t_dout{column} - t_rd) * 1e9"
+                     f" + 1e6 * (end_dout{column} {wrong} 0.5 * vddd_level)")
+        lines.append("print t_access_ns")
+    return "\n".join([
+        "trimlink access-time testbench: RD rising to DOUT valid, reading 0 and 1",
+        "* Generated by design/make_macro_bench.py; edit the generator, not this file.",
+        "",
+        DUT.format(params="row0=85 row1=170", loads=loads()),
+        "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1",
+        "",
+        "* host inputs",
+        *[waves.source(name) for name in INPUTS],
+        "",
+        f".tran 1n {t * 1e9:.0f}n 0 5n",
+        ".control",
+        "run",
+        *lines,
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def stress_deck():
+    """A normal read and a verify of row 0 at vdd, then one blow and one latch pulse at vprog."""
+    waves = Waves()
+    t = START
+    for verify in (0, 1):
+        waves.address(t, 0, 0)
+        waves.set("tm_en", t, verify)
+        waves.set("rd", t + SETUP, 1)
+        t += SETUP + READ_WIDTH
+        waves.set("rd", t, 0)
+        t += READ_GAP
+    waves.set("tm_en", t, 0)
+    program_start = t + SUPPLY_STEP
+    t = program_start
+    for column, bit in ((3, 1), (4, 0)):
+        waves.address(t, 1, column)
+        waves.set("din", t, bit)
+        waves.set("pgm", t + SETUP, 1)
+        t += SETUP + (BLOW_PULSE if bit else LATCH_PULSE)
+        waves.set("pgm", t, 0)
+        t += PULSE_GAP
+    end = t + 200e-9
+    supply = (f"vvdd vdd_src 0 pwl(0 {{vdd}} {program_start * 1e9 - 800:.3f}n {{vdd}} "
+              f"{program_start * 1e9 - 100:.3f}n {{vprog}})\nrvdd vdd_src vdd 1")
+    return "\n".join([
+        "trimlink stress testbench: reading at vdd, then programming at vprog",
+        "* Generated by design/make_macro_bench.py; edit the generator, not this file.",
+        "* benches/stress.py reads stress.raw and prints the largest device voltages.",
+        "",
+        DUT.format(params="row0=170", loads=loads()),
+        supply,
+        "",
+        "* host inputs",
+        *[waves.source(name) for name in INPUTS],
+        "",
+        f".tran 1n {end * 1e9:.0f}n 0 10n",
+        ".control",
+        "run",
+        "set filetype=binary",
+        "write stress.raw",
+        ".endc",
+        ".end",
+        "",
+    ])
+
+
+def main() -> int:
+    decks = {"macro": macro_deck(), "readback": readback_deck(), "pvr": pvr_deck(),
+             "access": access_deck(), "stress": stress_deck()}
+    for name, text in decks.items():
+        (ROOT / "benches" / f"{name}.sp").write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,99 @@
+Design review
+=============
+
+The plan was reviewed before any circuit was designed, by reviewers who had only the requirements and the plan. They worked concrete cases through it by hand and reported the faults they could show. A second reading of the plan and the specification added cases S1 to S4. Every fix below is part of the circuits now in ``cells/``. The last column names the bench or run that covers each case, and says where that bench does not exist yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - The sense inverter runs on V2V with hv devices, so it trips at 0.7 to 0.95 V. With grounded-gate PMOS loads no single load current meets both the 100 uA read limit and a program-verify flip below 50 kohm at fs 85 C and at slow.
+     - fatal
+     - Both pull-ups mirror I_ref = V_T / R_ref from bl_bias, with V_T from a replica sense inverter and R_ref an rppd resistor. The flip then follows R_ref / k.
+     - sense (read_flip, sense_ratio), pvr (pfb_weak_blow, pfb_good_blow)
+   * - R2
+     - A full-row read steps the V2V load by 0.5 to 0.8 mA. A 3 MHz loop on 50 pF droops about 0.85 V, and the pass device cannot sink the overshoot when RD falls.
+     - serious
+     - The OTA bias is boosted about 30 times from RD rising until about 2 us after it falls, and a 50 uA bleed loads V2V over the same window.
+     - access (V2V at the strobe), loops (boosted full-load state), iread (two back-to-back reads)
+   * - R3
+     - Trim switches at the 1.0 V feedback node cannot turn on or off from VDDD, and the top diode's body effect leaves too little overdrive for the trim to act.
+     - serious
+     - The top diode sits in an isolated p-well with its body on its source. Trim switches width into the bottom diode with lv NMOS switches to VSS.
+     - reg (v2v_untrimmed), trim (v2v_trimmed)
+   * - R4
+     - A single-stage PMOS-input OTA cannot pull the pass gate above about 1.9 V, while the pass gate must reach 2.65 V at idle.
+     - serious
+     - The OTA output covers 0.3 V to VDD - 0.3 V.
+     - reg prints the pass-gate voltage at idle and at full load
+   * - R5
+     - Data latches written only by pulses with DIN = 1 keep a stale one, so a byte with fewer ones after one with more fails verify.
+     - serious
+     - Every PGM pulse writes its column's latch, and every column is written before the verify.
+     - macro (byte 1 = 0x21 follows byte 0 = 0xE7)
+   * - R6
+     - With VDD up and VDDD at 0 V the VDDD-to-VDD shifters settle at random, and an SL and a PD high together blow a link.
+     - fatal
+     - vddd_monitor holds every SL, PD and RWL low until VDDD is present.
+     - powerup (own row powerup_link_current)
+   * - R7
+     - The first load's flip was worst at ss 85 C and ff -40 C, which no corner covers.
+     - serious
+     - The flip follows R_ref. Sensing rows run at -40 and 85 C at every corner, and the crossings run once outside CI.
+     - sense at both temperatures; crossing runs not made yet
+   * - R8
+     - Gates that swing to VDD see 3.6 V at the fast corner, above the 3.3 V rating of short devices.
+     - serious
+     - Every device whose gate swings to VDD is drawn at L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
+     - stress (own rows stress_vgs, stress_vds, stress_short_devices), not built yet
+   * - R9
+     - Grounded-gate loads give 116 uA in an intact link at fast, -40 C and V2V = 2.2 V.
+     - serious
+     - Mirror-biased loads (R1).
+     - iread (read_current) at -40 and 85 C
+   * - R10
+     - The sign-off run was estimated at 245 to 310 CPU minutes.
+     - serious
+     - Each bench has a run budget. The macro bench starts from the regulator's operating point with a 20 ns maximum step and short latch-only pulses for zeros.
+     - CI prints the sign-off run's duration
+   * - R11
+     - A link blown only to 10 kohm draws about 0.3 mA on a retry, far below i_blow, so a retry does not finish it.
+     - minor
+     - The sequencer reports such a bit as failed after one retry.
+     - sequencer bench, not built yet
+   * - R12
+     - A 2 ns SL edge drives about 60 uA of displacement current through each unselected link of the row.
+     - minor
+     - i_unselected_ua is taken once SL has settled.
+     - prog
+   * - R13
+     - The wiring must not become the weak point of the program path.
+     - minor
+     - The program path is drawn for 20 mA of DC current.
+     - layout of the array, not drawn yet
+   * - S1
+     - While a link is programmed, PD turns on MN1 in the other three rows of its column, whose SLs are held low by the strong SL NMOS. Each such link then joins the cell ground to the driver ground through about 200 ohm, so 0.1 ohm of VSS wiring carrying 18 mA drives about 9 uA through it, against the 1 uA limit.
+     - serious
+     - While PGM is high every strong SL pull-down is off, and unselected SLs are held only by a weak pull-down of about 300 kohm with its own gate. The array schematic carries a 0.2 ohm estimate between the cells' source rail and the drivers' ground.
+     - prog (unselected_current)
+   * - S2
+     - VDD is up and VDDD ramps. Above the monitor's threshold SL and PD are released while the host's registers still hold random values, and PGM = DIN = 1 blows the addressed link.
+     - serious
+     - An active-low reset pin, rstb, from the chip's power-on reset holds every select low in the control logic. There is no register between PGM and the drivers.
+     - powerup runs with PGM and DIN high and rstb low
+   * - S3
+     - The regulator's boost also runs at light load (an all-blown byte, and the 2 us after every read). The pass device's pole then falls to about 3 MHz while the boosted OTA is unchanged, leaving about 27 degrees of phase margin.
+     - serious
+     - loops adds the boosted light-load state to the worst phase margin it prints.
+     - loops (loop_phase_margin)
+   * - S4
+     - RD was described both as an edge that starts a self-timed read and as a level that sustains it. A 20 ns RD pulse would let the bit lines collapse before the strobe.
+     - minor
+     - RD, A and TM_EN must stay stable until the access time has passed, and DOUT holds until the next read. The datasheet gives the minimum RD width, and the macro bench uses it.
+     - macro and access use a 300 ns RD pulse

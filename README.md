@@ -1,0 +1,76 @@
+# trimlink
+
+trimlink is a 32-bit eFuse one-time-programmable hard macro for IHP SG13G2. It holds the production trim of a radio transceiver (LO bias, PA bias and RSSI offset codes) in four rows of eight dual-port fuse cells. Each cell is a silicided poly link in series with a large sg13_hv program NMOS, plus a small read NMOS to its bit line. Source lines run along the rows, so four large SL drivers carry the program current.
+
+Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit line has a switched-strength pull-up. Normal read uses the strong pull-up and program-verify-read (PVR) the weak one, so a link that passes PVR keeps a retention margin of the ratio of the two. Both pull-ups mirror a reference current V_T / R_ref, where V_T is the trip voltage of a replica sense inverter and R_ref an rppd resistor, so the flip resistances follow R_ref rather than the MOS corner or V2V.
+
+```
+ A[4:0] DIN PGM RD TM_EN RSTb TRIM[1:0]                VDD 2.3-3.6 V (3.13-3.47 V to program)
+        |                                                   |
+   +---------+  row select   +------------+  SLPb/SLND +-----------------------------+
+   | control |-------------->| row_driver |----------->| fuse_array                  |
+   | (VDDD)  |               |            |  RWL[3:0]  |  4 SL stages, 4 x 8 cells   |
+   |         |  col select   +------------+----------->|  SL[r] -> link -> n -> MN1  |
+   |         |-------------->| pd_driver  |  PD[7:0]   |  n -> MN2 (RWL) -> BL[c]    |
+   |         |               +------------+----------->|                             |
+   |         |  PCG LDS LDW      +-------------+ BL[7:0] +-----------------------------+
+   |         |------------------>| dout_buffer |<--------'
+   | latches,|<------------------|  (V2V)      |<-- PBIAS -- bl_bias (V_T / R_ref)
+   | compare |   D[7:0]          +-------------+
+   +---------+                         ^ V2V            vddd_monitor holds SL, PD, RWL low
+    DOUT[7:0] PFb       VREF --> +-----------+          until VDDD is up
+                                 | v2v_reg   |--> V2V to row_driver, dout_buffer, bl_bias
+                       TRIM ---> +-----------+     bias feeds v2v_reg and bl_bias
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Set-up
+
+The project needs the `signoff` command, ngspice 45, the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT`, Python 3 and GNU make. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+
+```
+python3 -m pip install -r requirements.txt
+make test
+```
+
+`make test` runs the Python tests and `signoff run signoff/trimlink.toml`. `make macro` runs the whole-macro testbench at the typical corner and prints the bytes it read back, and `make bench BENCH=sense` runs any one testbench at typical.
+
+## Pins
+
+| Pin | Direction | Level | Function |
+|---|---|---|---|
+| VDD | supply | 2.3 to 3.6 V, 3.13 to 3.47 V while programming | program current, regulator input, high-voltage drivers |
+| VDDD | supply | 1.08 to 1.32 V | interface and control logic |
+| VSS | ground | | |
+| VREF | analog in | 1.0 V | regulator reference, from the chip's bandgap |
+| TRIM[1:0] | in | VDDD | V2V trim code, 00 is untrimmed |
+| A[4:0] | in | VDDD | A[4:3] selects the row, A[2:0] the column to program |
+| DIN | in | VDDD | data to program, also written to the column's data latch |
+| PGM | in | VDDD | program strobe, active high; its width is the program time |
+| RD | in | VDDD | read strobe, active high |
+| TM_EN | in | VDDD | with RD, selects program-verify-read |
+| RSTb | in | VDDD | active-low reset from the chip's power-on reset; while low, no link can be selected |
+| DOUT[7:0] | out | VDDD | byte of the selected row, held until the next read |
+| PFb | out | VDDD | high when the PVR byte equals the data latches, low on a mismatch and while TM_EN is low |
+
+## Operation
+
+A link is programmed by setting A and DIN and pulsing PGM. The selected SL rises to VDD and, if DIN is 1, the column's PD turns on its program NMOS. A blown link reads 1 and an intact one reads 0. Every PGM pulse also writes DIN into its column's data latch, so a pulse with DIN = 0 clears the latch and draws no current. PGM has priority over RD. While PGM is high, every SL that is not selected is held low only through a weak pull-down, so ground drop between the array and the SL drivers cannot push current through the unselected links of the programmed column.
+
+A read is self-timed from the rising edge of RD. The bit lines are held at 0 V until RD rises. Then the word line and the selected pull-up turn on, and a fixed delay later a strobe copies the sense outputs into the DOUT latches. RD, A and TM_EN must stay stable until the access time has passed, and DOUT holds until the next read. A program-verify-read is a read with TM_EN high, and PFb is valid after the access time while TM_EN stays high. To program and verify a byte, every column of the byte is pulsed (with its own DIN) before the PVR, because PFb compares all eight latches.
+
+While VDDD is below about 0.9 V, vddd_monitor holds every SL, PD and RWL low, so VDD may rise first or VDDD fall without blowing a link. RSTb does the same from the VDDD side until the host's own logic is out of reset.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| benches/ | ngspice testbenches and the measurement scripts that signoff runs |
+| design/ | sizing tables from the kit's models, and the generators of the array netlist and the whole-macro testbenches |
+| signoff/ | the sign-off configuration, the locked limits and the list of open items |
+| tests/ | pytest tests of the measurement code, and the planted faults |
+| doc/ | the design review and design notes |
