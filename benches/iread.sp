@@ -39,6 +39,13 @@ xload6 n6 dout6 vddd 0 sg13g2_inv_1
 xload7 n7 dout7 vddd 0 sg13g2_inv_1
 xloadp np pfb vddd 0 sg13g2_inv_1
 
+* The operating point of the whole macro needs a hint for the regulator and the load bias.
+.nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
+
+* ngspice stops at a read strobe with 'timestep too small' unless the truncation error is
+* held tighter than its default. The shunt's 1 pA/V is far below device leakage.
+.option method=gear rshunt=1e12 abstol=1e-10 trtol=1
+
 .tran 1n 2.5u 0 5n
 .control
 run

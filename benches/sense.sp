@@ -1,6 +1,6 @@
 trimlink sense: normal-read and program-verify-read flip resistance of each column
 
-* read path on row 0
+* read path on row 0, preset blown
 xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 xblbias pbias ib_blb v2v vdd 0 bl_bias
@@ -18,16 +18,17 @@ vvref vref_src 0 1.0
 rvref vref_src vref 1k
 
 * read inputs, trim 00
-* Word line 0 is tied to V2V. The other word lines and every PD stay low, and every SL is at 0 V.
+* Word line 0 is tied to V2V, the other word lines and every PD are low, and every SL
+* stage pulls its source line to 0 V. The regulator's read window (rden) stays closed: it
+* only raises the OTA bias and adds the bleed, which move V2V by well under 1 mV in DC, and
+* the boosted regulator's operating point takes a thousand more iterations.
 vlow low 0 0
-vhigh high 0 {vddd}
 vslhigh slhigh 0 {vdd}
 vlds lds_src 0 0
 vldw ldw_src 0 {vddd}
 rtrim0 low trim0 1k
 rtrim1 low trim1 1k
-vrden rden_src 0 pwl(0 0 10n 0 11n {vddd})
-rrden rden_src rden 1k
+rrden low rden 1k
 rpcg low pcg 1k
 rlds lds_src lds 1k
 rldw ldw_src ldw 1k
@@ -52,6 +53,10 @@ rpd5 low pd5 1k
 rpd6 low pd6 1k
 rpd7 low pd7 1k
 
+* sweep counter, one point a bisection step
+vcount count 0 0
+rcount count 0 1k
+
 * next stage, the control latches
 xload0 dn0 d0 vddd 0 sg13g2_inv_1
 xload1 dn1 d1 vddd 0 sg13g2_inv_1
@@ -63,18 +68,24 @@ xload6 dn6 d6 vddd 0 sg13g2_inv_1
 xload7 dn7 d7 vddd 0 sg13g2_inv_1
 
 .control
-* Every column's link is bisected in log(R) at once, eight steps to 1 %.
-* A cold operating point of the whole read path takes thousands of iterations, so each step
-* alters the links and continues a paused transient from the previous state instead. Nothing
-* but the links changes, so the state at the end of a step is the operating point. The read
-* window opens at 10 ns and is given 2 us to settle. Program-verify-read goes first, so the
-* change to the strong load is a droop, which the boosted regulator recovers within 1 us.
-* A column whose flip lies outside the bracket prints nothing, so its row fails.
-set noinit
-save d0 d1 d2 d3 d4 d5 d6 d7 vddd
-let settle = 150n
+* Every column's link is bisected in log(R) at once, program-verify-read first, in eight
+* steps to 0.5 %. The brackets end below the bit-line level where the loads leave
+* saturation. A column whose flip lies outside its bracket prints nothing, so its row fails.
+
+* A cold operating point of the read path takes about a thousand iterations, so the steps
+* are the points of one DC sweep of a dummy source instead. The sweep pauses after every
+* point, the links are altered, and the next point starts from the last solution.
+* On steps where sense inverters flip, Newton from the last point often fails with the
+* regulator on V2V, so it is made to give up early and fall back on coarse gmin steps. This
+* changes the effort, not the result.
+option noopiter itl2=20 gminfactor=10
+save d0 d1 d2 d3 d4 d5 d6 d7 vddd count
 let steps = 8
-let t_stop = 2u
+let point = 1
+let target = 0
+let level = 0
+let half = 0
+let last = 0
 let hit = vector(8)
 let lo = vector(8)
 let hi = vector(8)
@@ -82,28 +93,24 @@ let r_normal = vector(8)
 let r_verify = vector(8)
 let valid_normal = vector(8)
 let valid_verify = vector(8)
-let level = 0
-let half = 0
-let last = 0
-stop when time > $&t_stop
-tran 1n 10u 0 10n
 
+* cold point
+stop when v(count) > 0.5
+dc vcount 0 100 1
+let last = length(v(vddd)) - 1
+let level = v(vddd)[last]
+
+* bisection, weak load then strong load
 let mode = 0
 while mode lt 2
   if mode = 0
     let lo = 0 * lo + 5e3
-    let hi = 0 * hi + 100e3
+    let hi = 0 * hi + 60e3
   else
-    let last = length(time) - 1
-    let level = v(vddd)[last]
     alter vldw dc = 0
     alter vlds dc = level
-    let t_stop = t_stop + 1u
-    delete all
-    stop when time > $&t_stop
-    resume
-    let lo = 0 * lo + 1.5e3
-    let hi = 0 * hi + 40e3
+    let lo = 0 * lo + 1.8e3
+    let hi = 0 * hi + 28e3
   end
   let bottom = lo
   let top = hi
@@ -118,11 +125,12 @@ while mode lt 2
     alter @r.xarray.xf_0_5.rb[resistance] = mid[5]
     alter @r.xarray.xf_0_6.rb[resistance] = mid[6]
     alter @r.xarray.xf_0_7.rb[resistance] = mid[7]
-    let t_stop = t_stop + settle
+    let point = point + 1
+    let target = point - 0.5
     delete all
-    stop when time > $&t_stop
+    stop when v(count) > $&target
     resume
-    let last = length(time) - 1
+    let last = length(v(vddd)) - 1
     let half = 0.5 * v(vddd)[last]
     let hit[0] = v(d0)[last] gt half
     let hit[1] = v(d1)[last] gt half
@@ -146,6 +154,14 @@ while mode lt 2
   let mode = mode + 1
 end
 
+* every point solved
+let last = length(v(vddd)) - 1
+if v(count)[last] lt point - 0.5
+  echo error: the sweep stopped at point $&last
+  let valid_normal = 0 * valid_normal
+  let valid_verify = 0 * valid_verify
+end
+
 * figures, one line a column
 if valid_normal[0] gt 0.5
   let r_read_kohm = r_normal[0] / 1000
@@ -154,10 +170,10 @@ if valid_normal[0] gt 0.5
     let r_ratio = r_verify[0] / r_normal[0]
     print r_ratio
   else
-    echo column 0: program-verify-read flip outside the bracket
+    echo column 0: program-verify-read flip outside its bracket
   end
 else
-  echo column 0: normal-read flip outside the bracket
+  echo column 0: normal-read flip outside its bracket
 end
 if valid_normal[1] gt 0.5
   let r_read_kohm = r_normal[1] / 1000
@@ -166,10 +182,10 @@ if valid_normal[1] gt 0.5
     let r_ratio = r_verify[1] / r_normal[1]
     print r_ratio
   else
-    echo column 1: program-verify-read flip outside the bracket
+    echo column 1: program-verify-read flip outside its bracket
   end
 else
-  echo column 1: normal-read flip outside the bracket
+  echo column 1: normal-read flip outside its bracket
 end
 if valid_normal[2] gt 0.5
   let r_read_kohm = r_normal[2] / 1000
@@ -178,10 +194,10 @@ if valid_normal[2] gt 0.5
     let r_ratio = r_verify[2] / r_normal[2]
     print r_ratio
   else
-    echo column 2: program-verify-read flip outside the bracket
+    echo column 2: program-verify-read flip outside its bracket
   end
 else
-  echo column 2: normal-read flip outside the bracket
+  echo column 2: normal-read flip outside its bracket
 end
 if valid_normal[3] gt 0.5
   let r_read_kohm = r_normal[3] / 1000
@@ -190,10 +206,10 @@ if valid_normal[3] gt 0.5
     let r_ratio = r_verify[3] / r_normal[3]
     print r_ratio
   else
-    echo column 3: program-verify-read flip outside the bracket
+    echo column 3: program-verify-read flip outside its bracket
   end
 else
-  echo column 3: normal-read flip outside the bracket
+  echo column 3: normal-read flip outside its bracket
 end
 if valid_normal[4] gt 0.5
   let r_read_kohm = r_normal[4] / 1000
@@ -202,10 +218,10 @@ if valid_normal[4] gt 0.5
     let r_ratio = r_verify[4] / r_normal[4]
     print r_ratio
   else
-    echo column 4: program-verify-read flip outside the bracket
+    echo column 4: program-verify-read flip outside its bracket
   end
 else
-  echo column 4: normal-read flip outside the bracket
+  echo column 4: normal-read flip outside its bracket
 end
 if valid_normal[5] gt 0.5
   let r_read_kohm = r_normal[5] / 1000
@@ -214,10 +230,10 @@ if valid_normal[5] gt 0.5
     let r_ratio = r_verify[5] / r_normal[5]
     print r_ratio
   else
-    echo column 5: program-verify-read flip outside the bracket
+    echo column 5: program-verify-read flip outside its bracket
   end
 else
-  echo column 5: normal-read flip outside the bracket
+  echo column 5: normal-read flip outside its bracket
 end
 if valid_normal[6] gt 0.5
   let r_read_kohm = r_normal[6] / 1000
@@ -226,10 +242,10 @@ if valid_normal[6] gt 0.5
     let r_ratio = r_verify[6] / r_normal[6]
     print r_ratio
   else
-    echo column 6: program-verify-read flip outside the bracket
+    echo column 6: program-verify-read flip outside its bracket
   end
 else
-  echo column 6: normal-read flip outside the bracket
+  echo column 6: normal-read flip outside its bracket
 end
 if valid_normal[7] gt 0.5
   let r_read_kohm = r_normal[7] / 1000
@@ -238,10 +254,10 @@ if valid_normal[7] gt 0.5
     let r_ratio = r_verify[7] / r_normal[7]
     print r_ratio
   else
-    echo column 7: program-verify-read flip outside the bracket
+    echo column 7: program-verify-read flip outside its bracket
   end
 else
-  echo column 7: normal-read flip outside the bracket
+  echo column 7: normal-read flip outside its bracket
 end
 .endc
 .end

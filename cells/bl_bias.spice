@@ -10,6 +10,15 @@ xmp_rep vt vt v2v v2v sg13_hv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 * out rises with inp, so pbias rises and I_ref falls when vr is above vt.
 xota sense vt pbias ib vss vdd vss ota
 
+* start-up pull-down
+* The idle OTA slews the decoupled pbias at about 0.05 V/us, and V2V drags pbias up with it
+* at power-up. Whenever vr sits more than about 0.15 V under vt, det rises and pulls pbias
+* down directly. The detector is 16 times the replica NMOS at the same gate voltage, so once
+* the loop has settled it holds det low against the 0.15 uA pull-up at every corner.
+xmdet det sense vss vss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmpup det vss v2v v2v sg13_hv_pmos w=0.3u l=60u as=0.09p ad=0.09p ps=1.2u pd=1.2u
+xmsu pbias det vss vss sg13_hv_nmos w=1u l=1u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+
 * reference unit
 * 4.3 uA at gm/ID 5, L 0.5 (tt 25 C, 4.8 uA/um), the unit of the dout_buffer loads
 xmp_ref mref pbias v2v v2v sg13_hv_pmos w=0.9u l=0.5u as=0.27p ad=0.27p ps=2.4u pd=2.4u

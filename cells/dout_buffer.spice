@@ -41,8 +41,10 @@ xmldw8 ldw_n holdb vss vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8
 cwgwb gwb vss 40f
 
 * column 0
-* strong load, 16 units: 68 uA at the flip
-* The switch sits on the drain side, where it also shields pbias from the bit-line swing.
+* strong load, 16 units of the bl_bias reference, 69 uA
+* The switch sits on the drain side, where it shields pbias from the bit-line swing, and
+* keeps the current density of the reference switch, so the mirror sees the reference's
+* drain voltage at the flip.
 xmps0 ms0 pbias v2vl v2vl sg13_hv_pmos w=0.9u l=0.5u m=16 as=0.27p ad=0.27p ps=2.4u pd=2.4u
 xmss0 bl0 gsb ms0 v2vl sg13_hv_pmos w=16u l=0.5u ng=4 as=2.4p ad=2.4p ps=19.6u pd=19.6u
 * weak load, 5 units
@@ -50,10 +52,10 @@ xmpw0 mw0 pbias v2vl v2vl sg13_hv_pmos w=0.9u l=0.5u m=5 as=0.27p ad=0.27p ps=2.
 xmsw0 bl0 gwb mw0 v2vl sg13_hv_pmos w=5u l=0.5u as=1.5p ad=1.5p ps=10.6u pd=10.6u
 * precharge, holds 68 uA under 0.15 V at 1.08 V, ss -40 C (Ron*W 8.5 kohm um)
 xmpc0 bl0 pcg vss vss sg13_hv_nmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-* sense inverter on V2V, copied in bl_bias as the replica
+* sense inverter on V2V, 0.5 uA at its 0.8 V trip (tt 25 C), copied in bl_bias as the replica
 xmsn0 s0 bl0 vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsp0 s0 bl0 v2vl v2vl sg13_hv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* output stage on VDDD, hv input
+* output stage on VDDD, hv input since s reaches V2V
 xmon0 x0 s0 vss vss sg13_hv_nmos w=1u l=0.5u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmop0 x0 s0 vddd vddd sg13_hv_pmos w=2u l=0.5u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xbuf0 d0 x0 vddd vss sg13g2_buf_1

@@ -30,4 +30,5 @@ xmi2n hold senseb vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.
 
 * wire estimate
 cwhold hold vss 50f
+cwsenseb senseb vss 10f
 .ends vddd_monitor

@@ -13,7 +13,7 @@ PATTERN = [0xE7, 0x21, 0x5A, 0x90]
 
 EDGE = 1e-9
 SETUP = 20e-9
-BLOW_PULSE = 1.0e-6
+BLOW_PULSE = 0.8e-6
 LATCH_PULSE = 100e-9
 PULSE_GAP = 50e-9
 READ_WIDTH = 300e-9
@@ -136,6 +136,13 @@ rrstb rstb_src rstb 1k
 
 * output loads, one standard-cell input and wire each
 {loads}
+
+* The operating point of the whole macro needs a hint for the regulator and the load bias.
+.nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
+
+* ngspice stops at a read strobe with 'timestep too small' unless the truncation error is
+* held tighter than its default. The shunt's 1 pA/V is far below device leakage.
+.option method=gear rshunt=1e12 abstol=1e-10 trtol=1
 """
 
 

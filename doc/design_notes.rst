@@ -17,3 +17,9 @@ Operating point of the link model
 
 Arithmetic in braces inside a B-source
    ``tanh((abs(v(s)) - {pa}) / {0.02*pa})`` evaluated to about 0 in ngspice 45 where -50 was meant, while each braced value alone was right. The link model now defines its constants with ``.param`` inside the subcircuit and names them in the expressions.
+
+Operating point of the whole macro
+   With every block in place, the operating point of the whole macro failed in gmin and source stepping, and ngspice's transient fallback stopped with 'timestep too small'. Each subset that lacked the array, the output buffer or the load bias converged. A ``.nodeset`` on V2V, the pass gate, the load bias and the monitor output now starts the Newton iterations near the right state, and the whole macro converges in dynamic gmin stepping. A shunt of 1e12 ohm on every node (``rshunt``) also worked, but it loads the link model's blow timer, so the testbenches use the nodeset.
+
+Whole-macro transient at the read strobe
+   The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, while the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone ran through the same edges. Replacing the links by plain resistors, or the timer's MIM capacitors by MOS capacitors, did not help. Gear integration, a node shunt, a 5 ns maximum step and ``abstol=1e-10`` each moved the failure to a later read. A truncation-error tolerance of ``trtol=1`` (ngspice's default is 7) carried a whole readback of four bytes through with no error, so the whole-macro testbenches set it, with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node. The shunt adds 1 pA/V to each node, far below the leakage of any device here. The tighter tolerance makes these runs two to three times slower, and the cause of the stall is still open.
