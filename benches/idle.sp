@@ -3,10 +3,14 @@ xdut vdd vddd 0 vref trim0 trim1 a0 a1 a2 a3 a4 din pgm rd tm_en rstb
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb trimlink
 
 * supplies and reference
+* Each supply comes through 1 ohm with 100 pF of the chip's supply grid. Without the grid
+* capacitance the supply node is stiff, and ngspice stops at the read strobe.
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd 1
+cvdd vdd 0 100p
 vvddd vddd_src 0 {vddd}
 rvddd vddd_src vddd 1
+cvddd vddd 0 100p
 vvref vref_src 0 1.0
 rvref vref_src vref 1k
 
@@ -40,8 +44,8 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 * The operating point of the whole macro needs a hint for the regulator and the load bias.
 .nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
 
-* ngspice stops at a read strobe with 'timestep too small' unless the truncation error is
-* held tighter than its default. The shunt's 1 pA/V is far below device leakage.
+* At its default tolerances ngspice still stalls at some read strobes with 'timestep too
+* small'. The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
 .option method=gear rshunt=1e12 abstol=1e-10 trtol=1
 
 * A failed operating point would leave latches undecided, so the figure comes from a transient.

@@ -24,7 +24,6 @@ rt1 t1_s trim1 1k
 
 * regulator and its bias
 xbias ibreg ibblb vdd vss bias
-xd_blb ibblb ibblb vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss v2v_reg
 .nodeset v(v2v)=2.0 v(xreg.fb)=1.0
 
@@ -63,6 +62,16 @@ xrc7 cl7 vss vss rppd w=1u l=38.5u b=0
 * Forces the bleed latch off for the boost tail, the last microsecond of the
 * read window after the bleed has ended
 ibleedoff xreg.lb2 vss {bleed_off*100u}
+
+* bit-line load bias
+* bl_bias takes the second bias output in place of a diode, and the dout_buffer gates load
+* its pbias with every load off. Its probe injects at its OTA input, like the regulator's.
+xblbias pbias_bl ibblb v2v vdd vss bl_bias
+xdoutl bll0 bll1 bll2 bll3 bll4 bll5 bll6 bll7 dl0 dl1 dl2 dl3 dl4 dl5 dl6 dl7
++ pcgl ldl ldl ldl pbias_bl v2v vddd vss dout_buffer
+rpcgl vddd pcgl 1k
+rldl vss ldl 1k
+vinjb xblbias.sense xblbias.vr dc 0 ac 0
 
 * loop probe
 vinj xreg.fbs xreg.fb dc 0 ac 1
@@ -127,6 +136,25 @@ echo state boost_tail: boost on, bleed off, idle load
 print v(v2v) v(xreg.gate)
 ac dec 40 10 1e9
 let loop = -v(xreg.fb) / v(xreg.fbs)
+let loop_db = vdb(loop)
+let loop_phase = cph(loop)
+meas ac f_cross when loop_db = 0
+meas ac phase_cross find loop_phase at = f_cross
+let phase_margin_deg = 180 + 180 / pi * phase_cross
+print phase_margin_deg
+alterparam rd_on = 0
+alterparam load_on = 0
+alterparam bleed_off = 0
+reset
+alter @r.xreg.rwfb[resistance] = 1e12
+alter @r.xblbias.rwsense[resistance] = 1e12
+alter vinj acmag = 0
+alter vinjb acmag = 1
+op
+echo state bl_bias: bit-line load reference, loads off
+print v(pbias_bl) v(xblbias.vr) v(xblbias.vt)
+ac dec 40 10 1e9
+let loop = -v(xblbias.vr) / v(xblbias.sense)
 let loop_db = vdb(loop)
 let loop_phase = cph(loop)
 meas ac f_cross when loop_db = 0

@@ -4,18 +4,38 @@
 * host still in reset, and fall before RSTb is released. Only the blocks that drive SL, PD and
 * RWL are simulated, so the read rail is a bench supply that rises with VDD to 2.0 V and the
 * bit lines are held by precharge devices on pcg.
+*
+* The supply ramps are written in 2 us segments. Each corner is a breakpoint that keeps the
+* time step short while the supplies move, because longer steps there stop the slow corner
+* with 'timestep too small'.
 
 * supplies, copy a
-vvdd_a vdd_src_a 0 pwl(0 0 10u 0 110u {vdd})
+vvdd_a vdd_src_a 0 pwl(0 0 10u 0 12u {0.02 * vdd} 14u {0.04 * vdd} 16u {0.06 * vdd} 18u {0.08 * vdd}
++ 20u {0.1 * vdd} 22u {0.12 * vdd} 24u {0.14 * vdd} 26u {0.16 * vdd} 28u {0.18 * vdd} 30u {0.2 * vdd}
++ 32u {0.22 * vdd} 34u {0.24 * vdd} 36u {0.26 * vdd} 38u {0.28 * vdd} 40u {0.3 * vdd} 42u {0.32 * vdd}
++ 44u {0.34 * vdd} 46u {0.36 * vdd} 48u {0.38 * vdd} 50u {0.4 * vdd} 52u {0.42 * vdd} 54u {0.44 * vdd}
++ 56u {0.46 * vdd} 58u {0.48 * vdd} 60u {0.5 * vdd} 62u {0.52 * vdd} 64u {0.54 * vdd} 66u {0.56 * vdd}
++ 68u {0.58 * vdd} 70u {0.6 * vdd} 72u {0.62 * vdd} 74u {0.64 * vdd} 76u {0.66 * vdd} 78u {0.68 * vdd}
++ 80u {0.7 * vdd} 82u {0.72 * vdd} 84u {0.74 * vdd} 86u {0.76 * vdd} 88u {0.78 * vdd} 90u {0.8 * vdd}
++ 92u {0.82 * vdd} 94u {0.84 * vdd} 96u {0.86 * vdd} 98u {0.88 * vdd} 100u {0.9 * vdd} 102u {0.92 * vdd}
++ 104u {0.94 * vdd} 106u {0.96 * vdd} 108u {0.98 * vdd} 110u {1 * vdd})
 rvdd_a vdd_src_a vdd_a 1
-vvddd_a vddd_src_a 0 pwl(0 0 1.01m 0 1.11m {vddd})
+vvddd_a vddd_src_a 0 pwl(0 0 1010u 0 1012u {0.02 * vddd} 1014u {0.04 * vddd} 1016u {0.06 * vddd} 1018u {0.08 * vddd}
++ 1020u {0.1 * vddd} 1022u {0.12 * vddd} 1024u {0.14 * vddd} 1026u {0.16 * vddd} 1028u {0.18 * vddd} 1030u {0.2 * vddd}
++ 1032u {0.22 * vddd} 1034u {0.24 * vddd} 1036u {0.26 * vddd} 1038u {0.28 * vddd} 1040u {0.3 * vddd} 1042u {0.32 * vddd}
++ 1044u {0.34 * vddd} 1046u {0.36 * vddd} 1048u {0.38 * vddd} 1050u {0.4 * vddd} 1052u {0.42 * vddd} 1054u {0.44 * vddd}
++ 1056u {0.46 * vddd} 1058u {0.48 * vddd} 1060u {0.5 * vddd} 1062u {0.52 * vddd} 1064u {0.54 * vddd} 1066u {0.56 * vddd}
++ 1068u {0.58 * vddd} 1070u {0.6 * vddd} 1072u {0.62 * vddd} 1074u {0.64 * vddd} 1076u {0.66 * vddd} 1078u {0.68 * vddd}
++ 1080u {0.7 * vddd} 1082u {0.72 * vddd} 1084u {0.74 * vddd} 1086u {0.76 * vddd} 1088u {0.78 * vddd} 1090u {0.8 * vddd}
++ 1092u {0.82 * vddd} 1094u {0.84 * vddd} 1096u {0.86 * vddd} 1098u {0.88 * vddd} 1100u {0.9 * vddd} 1102u {0.92 * vddd}
++ 1104u {0.94 * vddd} 1106u {0.96 * vddd} 1108u {0.98 * vddd} 1110u {1 * vddd})
 rvddd_a vddd_src_a vddd_a 1
 vv2v_a v2v_src_a 0 pwl(0 0 10u 0 {1e-05 + 100u * 2.0 / vdd} 2.0)
 rv2v_a v2v_src_a v2v_a 1
 
 * host, copy a
-vhost_a host_a 0 pwl(0 0 1.01m 0 1.11m {vddd} 1.3m {vddd} 1.301m 0)
-vrstb_a rstb_src_a 0 pwl(0 0 1.4m 0 1.401m {vddd})
+vhost_a host_a 0 pwl(0 0 1.01m 0 1.11m {vddd} 1.3m {vddd} 1.300001m 0)
+vrstb_a rstb_src_a 0 pwl(0 0 1.4m 0 1.400001m {vddd})
 vlow_a low_a 0 0
 rpgm_a host_a pgm_a 1k
 rdin_a host_a din_a 1k
@@ -47,7 +67,9 @@ xrow_a slsel0_a slsel1_a slsel2_a slsel3_a prog_a rwsel0_a rwsel1_a rwsel2_a rws
 xpd_a pdsel0_a pdsel1_a pdsel2_a pdsel3_a pdsel4_a pdsel5_a pdsel6_a pdsel7_a hold_a
 + pd0_a pd1_a pd2_a pd3_a pd4_a pd5_a pd6_a pd7_a vdd_a vddd_a 0 pd_driver
 xarray_a slpb0_a slpb1_a slpb2_a slpb3_a slnd0_a slnd1_a slnd2_a slnd3_a rwl0_a rwl1_a rwl2_a rwl3_a
-+ pd0_a pd1_a pd2_a pd3_a pd4_a pd5_a pd6_a pd7_a bl0_a bl1_a bl2_a bl3_a bl4_a bl5_a bl6_a bl7_a vdd_a 0 fuse_array
++ pd0_a pd1_a pd2_a pd3_a pd4_a pd5_a pd6_a pd7_a bl0_a bl1_a bl2_a bl3_a bl4_a bl5_a bl6_a bl7_a vdd_a 0 vssa_a fuse_array
+* wire estimate, cell source rail to ground
+rvssa_a vssa_a 0 0.2
 
 * read-path loads, copy a
 xmpcg0_a bl0_a pcg_a 0 0 sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -72,16 +94,32 @@ xload_dout7_a load_dout7_a dout7_a vddd_a 0 sg13g2_inv_1
 xload_pfb_a load_pfb_a pfb_a vddd_a 0 sg13g2_inv_1
 
 * supplies, copy b
-vvdd_b vdd_src_b 0 pwl(0 0 1.01m 0 1.11m {vdd})
+vvdd_b vdd_src_b 0 pwl(0 0 1010u 0 1012u {0.02 * vdd} 1014u {0.04 * vdd} 1016u {0.06 * vdd} 1018u {0.08 * vdd}
++ 1020u {0.1 * vdd} 1022u {0.12 * vdd} 1024u {0.14 * vdd} 1026u {0.16 * vdd} 1028u {0.18 * vdd} 1030u {0.2 * vdd}
++ 1032u {0.22 * vdd} 1034u {0.24 * vdd} 1036u {0.26 * vdd} 1038u {0.28 * vdd} 1040u {0.3 * vdd} 1042u {0.32 * vdd}
++ 1044u {0.34 * vdd} 1046u {0.36 * vdd} 1048u {0.38 * vdd} 1050u {0.4 * vdd} 1052u {0.42 * vdd} 1054u {0.44 * vdd}
++ 1056u {0.46 * vdd} 1058u {0.48 * vdd} 1060u {0.5 * vdd} 1062u {0.52 * vdd} 1064u {0.54 * vdd} 1066u {0.56 * vdd}
++ 1068u {0.58 * vdd} 1070u {0.6 * vdd} 1072u {0.62 * vdd} 1074u {0.64 * vdd} 1076u {0.66 * vdd} 1078u {0.68 * vdd}
++ 1080u {0.7 * vdd} 1082u {0.72 * vdd} 1084u {0.74 * vdd} 1086u {0.76 * vdd} 1088u {0.78 * vdd} 1090u {0.8 * vdd}
++ 1092u {0.82 * vdd} 1094u {0.84 * vdd} 1096u {0.86 * vdd} 1098u {0.88 * vdd} 1100u {0.9 * vdd} 1102u {0.92 * vdd}
++ 1104u {0.94 * vdd} 1106u {0.96 * vdd} 1108u {0.98 * vdd} 1110u {1 * vdd})
 rvdd_b vdd_src_b vdd_b 1
-vvddd_b vddd_src_b 0 pwl(0 0 10u 0 110u {vddd})
+vvddd_b vddd_src_b 0 pwl(0 0 10u 0 12u {0.02 * vddd} 14u {0.04 * vddd} 16u {0.06 * vddd} 18u {0.08 * vddd}
++ 20u {0.1 * vddd} 22u {0.12 * vddd} 24u {0.14 * vddd} 26u {0.16 * vddd} 28u {0.18 * vddd} 30u {0.2 * vddd}
++ 32u {0.22 * vddd} 34u {0.24 * vddd} 36u {0.26 * vddd} 38u {0.28 * vddd} 40u {0.3 * vddd} 42u {0.32 * vddd}
++ 44u {0.34 * vddd} 46u {0.36 * vddd} 48u {0.38 * vddd} 50u {0.4 * vddd} 52u {0.42 * vddd} 54u {0.44 * vddd}
++ 56u {0.46 * vddd} 58u {0.48 * vddd} 60u {0.5 * vddd} 62u {0.52 * vddd} 64u {0.54 * vddd} 66u {0.56 * vddd}
++ 68u {0.58 * vddd} 70u {0.6 * vddd} 72u {0.62 * vddd} 74u {0.64 * vddd} 76u {0.66 * vddd} 78u {0.68 * vddd}
++ 80u {0.7 * vddd} 82u {0.72 * vddd} 84u {0.74 * vddd} 86u {0.76 * vddd} 88u {0.78 * vddd} 90u {0.8 * vddd}
++ 92u {0.82 * vddd} 94u {0.84 * vddd} 96u {0.86 * vddd} 98u {0.88 * vddd} 100u {0.9 * vddd} 102u {0.92 * vddd}
++ 104u {0.94 * vddd} 106u {0.96 * vddd} 108u {0.98 * vddd} 110u {1 * vddd})
 rvddd_b vddd_src_b vddd_b 1
 vv2v_b v2v_src_b 0 pwl(0 0 1.01m 0 {0.00101 + 100u * 2.0 / vdd} 2.0)
 rv2v_b v2v_src_b v2v_b 1
 
 * host, copy b
-vhost_b host_b 0 pwl(0 0 10u 0 110u {vddd} 1.3m {vddd} 1.301m 0)
-vrstb_b rstb_src_b 0 pwl(0 0 1.4m 0 1.401m {vddd})
+vhost_b host_b 0 pwl(0 0 10u 0 110u {vddd} 1.3m {vddd} 1.300001m 0)
+vrstb_b rstb_src_b 0 pwl(0 0 1.4m 0 1.400001m {vddd})
 vlow_b low_b 0 0
 rpgm_b host_b pgm_b 1k
 rdin_b host_b din_b 1k
@@ -113,7 +151,9 @@ xrow_b slsel0_b slsel1_b slsel2_b slsel3_b prog_b rwsel0_b rwsel1_b rwsel2_b rws
 xpd_b pdsel0_b pdsel1_b pdsel2_b pdsel3_b pdsel4_b pdsel5_b pdsel6_b pdsel7_b hold_b
 + pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b vdd_b vddd_b 0 pd_driver
 xarray_b slpb0_b slpb1_b slpb2_b slpb3_b slnd0_b slnd1_b slnd2_b slnd3_b rwl0_b rwl1_b rwl2_b rwl3_b
-+ pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b bl0_b bl1_b bl2_b bl3_b bl4_b bl5_b bl6_b bl7_b vdd_b 0 fuse_array
++ pd0_b pd1_b pd2_b pd3_b pd4_b pd5_b pd6_b pd7_b bl0_b bl1_b bl2_b bl3_b bl4_b bl5_b bl6_b bl7_b vdd_b 0 vssa_b fuse_array
+* wire estimate, cell source rail to ground
+rvssa_b vssa_b 0 0.2
 
 * read-path loads, copy b
 xmpcg0_b bl0_b pcg_b 0 0 sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u
@@ -139,7 +179,9 @@ xload_pfb_b load_pfb_b pfb_b vddd_b 0 sg13g2_inv_1
 
 .control
 save xarray_a.sl_0 xarray_a.n_0_0 xarray_a.n_0_1 xarray_a.n_0_2 xarray_a.n_0_3 xarray_a.n_0_4 xarray_a.n_0_5 xarray_a.n_0_6 xarray_a.n_0_7 xarray_a.sl_1 xarray_a.n_1_0 xarray_a.n_1_1 xarray_a.n_1_2 xarray_a.n_1_3 xarray_a.n_1_4 xarray_a.n_1_5 xarray_a.n_1_6 xarray_a.n_1_7 xarray_a.sl_2 xarray_a.n_2_0 xarray_a.n_2_1 xarray_a.n_2_2 xarray_a.n_2_3 xarray_a.n_2_4 xarray_a.n_2_5 xarray_a.n_2_6 xarray_a.n_2_7 xarray_a.sl_3 xarray_a.n_3_0 xarray_a.n_3_1 xarray_a.n_3_2 xarray_a.n_3_3 xarray_a.n_3_4 xarray_a.n_3_5 xarray_a.n_3_6 xarray_a.n_3_7 xarray_b.sl_0 xarray_b.n_0_0 xarray_b.n_0_1 xarray_b.n_0_2 xarray_b.n_0_3 xarray_b.n_0_4 xarray_b.n_0_5 xarray_b.n_0_6 xarray_b.n_0_7 xarray_b.sl_1 xarray_b.n_1_0 xarray_b.n_1_1 xarray_b.n_1_2 xarray_b.n_1_3 xarray_b.n_1_4 xarray_b.n_1_5 xarray_b.n_1_6 xarray_b.n_1_7 xarray_b.sl_2 xarray_b.n_2_0 xarray_b.n_2_1 xarray_b.n_2_2 xarray_b.n_2_3 xarray_b.n_2_4 xarray_b.n_2_5 xarray_b.n_2_6 xarray_b.n_2_7 xarray_b.sl_3 xarray_b.n_3_0 xarray_b.n_3_1 xarray_b.n_3_2 xarray_b.n_3_3 xarray_b.n_3_4 xarray_b.n_3_5 xarray_b.n_3_6 xarray_b.n_3_7
-tran 1u 1.6m
+* gear integration, as the trapezoidal rule rings on the 1 kohm inputs
+option method=gear
+tran 10u 1.6m
 
 * link currents, 75 ohm links
 let peaks = vector(64)

@@ -52,8 +52,10 @@ xpd pdsel0 pdsel1 pdsel2 pdsel3 pdsel4 pdsel5 pdsel6 pdsel7 hold
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 vdd vddd 0 pd_driver
 * t_blow long enough that the measured link stays intact
 xarray slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 rwl0 rwl1 rwl2 rwl3
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 fuse_array
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 vssa fuse_array
 + r_intact=100 t_blow=1
+* estimated resistance of the cells' source rail back to the SL drivers' ground
+rvssa vssa 0 0.2
 
 * bit-line precharge and output loads, in place of the read path
 xmpcg0 bl0 pcg 0 0 sg13_hv_nmos w=2u l=0.45u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -7,7 +7,7 @@ xblbias pbias ib_blb v2v vdd 0 bl_bias
 xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7
 + pcg lds ldw hold pbias v2v vddd 0 dout_buffer
 xarray slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 v2v rwl1 rwl2 rwl3
-+ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 fuse_array row0=255
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 0 fuse_array row0=255
 
 * supplies and reference
 vvdd vdd_src 0 {vdd}

@@ -38,8 +38,9 @@ xrref4 rr3 vss vss rppd w=0.5u l=90u
 xmcdec v2v pbias v2v v2v sg13_hv_pmos w=20u l=10u m=11 as=6p ad=6p ps=40.6u pd=40.6u
 
 * wire estimates
-* rwsense is also where the loop probe opens the loop.
-rwsense vr sense 10
+* rwsense is also where the loop probe opens the loop. It carries no current, and 1 kohm
+* keeps the node from being stiff in the whole-macro transients.
+rwsense vr sense 1k
 cwvr vr vss 10f
 cwpbias pbias vss 50f
 .ends bl_bias

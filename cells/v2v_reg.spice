@@ -83,8 +83,9 @@ xrbleed v2v bleed vss rppd w=1u l=154u b=0
 xmbleed bleed lb2 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * wire estimates
-* rwfb also serves as the break point of the loop probe in the loops testbench.
-rwfb fb fbs 10
+* rwfb also serves as the break point of the loop probe in the loops testbench. It carries
+* no current, and 1 kohm keeps the node from being stiff in the whole-macro transients.
+rwfb fb fbs 1k
 cwfb fbs vss 10f
 cwgate gate vss 20f
 cwv2v v2v vss 100f
