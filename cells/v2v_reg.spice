@@ -51,9 +51,10 @@ xmsk2 bleedwb hold vddd vddd sg13_lv_pmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u p
 xinvh3 bleedw bleedwb vddd vss sg13g2_inv_1
 
 * level shift to vdd
-* Strong hv NMOS against weak PMOS, since the inputs reach only 1.08 V at ss -40 C.
-xmls1 ls1 window vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmls2 ls2 holdb vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* Strong hv NMOS against weak PMOS, since the inputs reach only 1.08 V at ss -40 C. The
+* NMOS drains swing to VDD, so they are drawn at the rated 0.6 um.
+xmls1 ls1 window vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmls2 ls2 holdb vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmlp1 ls1 ls2 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmlp2 ls2 ls1 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 
@@ -75,8 +76,8 @@ xmbn2 boost boostb vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4
 xmbp2 boost boostb vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * bleed, 50 uA at 2.0 V
-xmlb1 lb1 bleedw vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmlb2 lb2 bleedwb vss vss sg13_hv_nmos w=8u l=0.45u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmlb1 lb1 bleedw vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmlb2 lb2 bleedwb vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmlq1 lb1 lb2 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmlq2 lb2 lb1 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xrbleed v2v bleed vss rppd w=1u l=154u b=0

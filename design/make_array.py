@@ -29,7 +29,7 @@ csl{r} sl_{r} vss 120f
 CELL = """xf_{r}_{c} sl_{r} n_{r}_{c} efuse r_intact={{r_intact}} r_blown={{r_blown}} blow_time={{t_blow}}
 + blown={{floor(row{r}/{low}) - 2*floor(row{r}/{high})}}
 xmn1_{r}_{c} n_{r}_{c} pd{c} vssa vss sg13_hv_nmos w=60u l=0.6u ng=10 as=9p ad=9p ps=66u pd=66u
-xmn2_{r}_{c} bl{c} rwl{r} n_{r}_{c} vss sg13_hv_nmos w=4u l=0.45u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmn2_{r}_{c} bl{c} rwl{r} n_{r}_{c} vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 """
 
 FOOTER = """
@@ -54,7 +54,7 @@ def netlist() -> str:
         parts.append(SL_STAGE.format(r=r))
     for r in range(ROWS):
         parts.append(f"\n* cells, row {r}\n* MN1 60 um: 42 ohm at ss 3.13 V 85 C (Ron*W 2.5 kohm um); "
-                     f"MN2 4 um: about 1.5 kohm at the read flip\n")
+                     f"MN2 4 um at L 0.6, since its source rises to VDD on a selected row: about 2 kohm at the read flip\n")
         for c in range(COLUMNS):
             parts.append(CELL.format(r=r, c=c, low=2 ** c, high=2 ** (c + 1)))
     parts.append(FOOTER.format(

@@ -20,9 +20,12 @@ READ_WIDTH = 300e-9
 SAMPLE_AFTER = 280e-9
 READ_GAP = 200e-9
 START = 1.0e-6
-PVR_START = 0.3e-6
-PVR_LATCH_PULSE = 50e-9
-PVR_READ_GAP = 80e-9
+PVR_START = 0.2e-6
+PVR_SETUP = 10e-9
+PVR_LATCH_PULSE = 40e-9
+PVR_READ_WIDTH = 200e-9
+PVR_SAMPLE_AFTER = 190e-9
+PVR_READ_GAP = 50e-9
 SUPPLY_STEP = 1.0e-6
 
 INPUTS = ["a0", "a1", "a2", "a3", "a4", "din", "pgm", "rd", "tm_en"]
@@ -221,18 +224,18 @@ def pvr_deck():
     for column in range(8):
         waves.address(t, 0, column)
         waves.set("din", t, 1)
-        waves.set("pgm", t + SETUP, 1)
-        t += SETUP + PVR_LATCH_PULSE
+        waves.set("pgm", t + PVR_SETUP, 1)
+        t += PVR_SETUP + PVR_LATCH_PULSE
         waves.set("pgm", t, 0)
-        t += SETUP
+        t += PVR_SETUP
     waves.set("din", t, 0)
     waves.set("tm_en", t, 1)
     samples = []
     for read in range(9):
         waves.address(t, read % 4, 0)
-        waves.set("rd", t + SETUP, 1)
-        samples.append(t + SETUP + SAMPLE_AFTER)
-        t += SETUP + READ_WIDTH
+        waves.set("rd", t + PVR_SETUP, 1)
+        samples.append(t + PVR_SETUP + PVR_SAMPLE_AFTER)
+        t += PVR_SETUP + PVR_READ_WIDTH
         waves.set("rd", t, 0)
         t += PVR_READ_GAP
     end = t
@@ -247,7 +250,7 @@ def pvr_deck():
         return lines
 
     def pause(before_read):
-        return [f"stop when time > {(samples[before_read] - SAMPLE_AFTER - 2 * SETUP) * 1e9:.3f}n"]
+        return [f"stop when time > {(samples[before_read] - PVR_SAMPLE_AFTER - 2 * PVR_SETUP) * 1e9:.3f}n"]
 
     control = links({row: row for row in range(4)}) + pause(4) + ["run"]
     control += links({row: row + 4 for row in range(4)}) + ["delete all"] + pause(8) + ["resume"]

@@ -51,7 +51,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - Gates that swing to VDD see 3.6 V at the fast corner, above the 3.3 V rating of short devices.
      - serious
      - Every device whose gate swings to VDD is drawn at L of at least 0.6 um (NMOS) or 0.5 um (PMOS).
-     - stress (own rows stress_vgs, stress_vds, stress_short_devices), not built yet
+     - stress (own rows stress_vgs, stress_vds, stress_short_devices)
    * - R9
      - Grounded-gate loads give 116 uA in an intact link at fast, -40 C and V2V = 2.2 V.
      - serious
@@ -96,4 +96,4 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - RD was described both as an edge that starts a self-timed read and as a level that sustains it. A 20 ns RD pulse would let the bit lines collapse before the strobe.
      - minor
      - RD, A and TM_EN must stay stable until the access time has passed, and DOUT holds until the next read. The datasheet gives the minimum RD width, and the macro bench uses it.
-     - macro and access use a 300 ns RD pulse
+     - macro and access use a 300 ns RD pulse, pvr a 200 ns one
