@@ -44,9 +44,9 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 * The operating point of the whole macro needs a hint for the regulator and the load bias.
 .nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
 
-* At its default tolerances ngspice still stalls at some read strobes with 'timestep too
-* small'. The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
-.option method=gear rshunt=1e12 abstol=1e-10 trtol=1
+* At its default tolerances ngspice stalls at some read strobes with 'timestep too small'.
+* The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
+.option method=gear rshunt=1e12 abstol=1e-10
 
 * A failed operating point would leave latches undecided, so the figure comes from a transient.
 .tran 20n 30u 0 200n

@@ -72,10 +72,10 @@ xdata6 data6 din write6 rstb vddd vss sg13g2_dlhrq_1
 xdata7 data7 din write7 rstb vddd vss sg13g2_dlhrq_1
 
 * read timer, strobe delay
-* Charges through the resistor only; pcg empties it in a few ns when RD falls, so the next read
-* starts from zero. Delay is about 0.75 RC at the inverter trip.
+* The capacitor charges through the resistor and is emptied by pcg within a few ns of RD
+* falling, so every read starts its timer from zero. The delay is about 0.73 RC.
 xtdrive tdrive read vddd vss sg13g2_buf_1
-* 129 kohm x 0.95 pF, about 90 ns: strobe near 60 ns after RWL at ss 2.3 V
+* 129 kohm x 0.95 pF: strobe 89 ns after RD at typical, 110 ns at ss 2.3 V 85 C
 xrdelay tdrive tdelay vss rppd w=0.5u l=20u b=11
 xcdelay tdelay vss cap_cmim w=25u l=25u
 xmdelay tdelay pcg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
@@ -83,7 +83,7 @@ xlate1 lateb tdelay vddd vss sg13g2_inv_1
 xlate2 late lateb vddd vss sg13g2_inv_1
 
 * read timer, strobe width
-* 33 kohm x 0.38 pF, about 9 ns wide
+* 33 kohm x 0.38 pF: 10 ns wide at typical, 12 ns at ss
 xrwidth late twidth vss rppd w=0.5u l=10u b=5
 xcwidth twidth vss cap_cmim w=16u l=16u
 xmwidth twidth pcg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u

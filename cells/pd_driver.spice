@@ -4,7 +4,7 @@
 
 * column 0
 xinv_pd0 pdsel0_b pdsel0 vddd vss sg13g2_inv_1
-* input pair at VDDD = 1.08 V, ss -40 C: 14 uA/um, 57 uA against 18 uA of the load
+* input pair at VDDD = 1.08 V, ss -40 C: 14 uA/um, 57 uA against about 20 uA of the load at 3.6 V
 xmi_pd0 pdhb0 pdsel0 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmib_pd0 pdh0 pdsel0_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cross-coupled load kept weak so the 1.08 V input pair wins at 3.6 V
@@ -12,7 +12,7 @@ xmp_pd0 pdhb0 pdh0 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u 
 xmpb_pd0 pdh0 pdhb0 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 * hold sets the shifter low, so it leaves hold in the safe state
 xmr_pd0 pdh0 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* four MN1 gates, about 1 pF: PD at VDD in 15 ns at ss 3.13 V
+* four MN1 gates, about 1 pF: PD at 90 % of VDD 6 ns after PGM at ss -40 C, 3.13 V
 xmop0 pdp0 hold vdd vdd sg13_hv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmopb0 pd0 pdhb0 pdp0 vdd sg13_hv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmon0 pd0 pdhb0 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u

@@ -8,7 +8,7 @@ xmhn holdb hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * program mode shifter, shared by the four SL pull-downs
 xinv_prog prog_b prog vddd vss sg13g2_inv_1
-* input pair at VDDD = 1.08 V, ss -40 C: 14 uA/um, 57 uA against 18 uA of the load
+* input pair at VDDD = 1.08 V, ss -40 C: 14 uA/um, 57 uA against about 20 uA of the load at 3.6 V
 xmi_prog proghb prog vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmib_prog progh prog_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cross-coupled load kept weak so the 1.08 V input pair wins at 3.6 V
@@ -53,7 +53,7 @@ xmib_rw0 rwh0 rwsel0_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u 
 xmp_rw0 rwhb0 rwh0 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_rw0 rwh0 rwhb0 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_rw0 rwh0 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
-* eight MN2 gates and wire, 0.16 pF: under 5 ns at ss, V2V 2.0 V
+* eight MN2 gates and wire, 0.16 pF: 1.7 ns edge at ss -40 C, V2V 2.0 V
 xmwp0 rwp0 hold v2v v2v sg13_hv_pmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmwpb0 rwl0 rwhb0 rwp0 v2v sg13_hv_pmos w=6u l=0.5u as=1.8p ad=1.8p ps=12.6u pd=12.6u
 xmwn0 rwl0 rwhb0 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
