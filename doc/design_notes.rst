@@ -22,4 +22,64 @@ Operating point of the whole macro
    With every block in place, the operating point of the whole macro failed in gmin and source stepping, and ngspice's transient fallback stopped with 'timestep too small'. Each subset that lacked the array, the output buffer or the load bias converged. A ``.nodeset`` on V2V, the pass gate, the load bias and the monitor output now starts the Newton iterations near the right state, and the whole macro converges in dynamic gmin stepping. A shunt of 1e12 ohm on every node (``rshunt``) also worked, but it loads the link model's blow timer, so the testbenches use the nodeset.
 
 Whole-macro transient at the read strobe
-   The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, although the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone reproduced the stall once its VDDD came through the testbench's 1 ohm with nothing behind it, and 100 pF of the chip's supply grid on each supply cured that case. In the whole macro, several stiff nodes remained, each a fraction of an ohm to a few ohms of wire estimate in series with a few femtofarads. Removing all of them at once let a readback of four bytes run at default tolerances in 2 minutes, while removing any one group did not. The array no longer carries its series SL and ground-rail estimates (its cell source rail is now the port vssa, so the program testbench still puts 0.2 ohm of rail between the cells and the SL drivers' ground, where the unselected-link figure depends on it), the output buffer's 0.5 ohm V2V estimate is gone, and the loop-probe resistors are 1 kohm, since they carry no current. With the probes at 1 kohm the stall still came back, and so did it with the probes shorted or with ``reltol=1e-3``. The whole-macro testbenches therefore run with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node, and the macro testbench, whose every run must finish, also with ``trtol=1`` (ngspice's default is 7). The tight truncation error costs two to four times the CPU time, so the program-verify-read testbench, which runs 50 times, goes without it and may stall. Which node stalls is still open.
+   The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, although the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone reproduced the stall once its VDDD came through the testbench's 1 ohm with nothing behind it, and 100 pF of the chip's supply grid on each supply cured that case. In the whole macro, several stiff nodes remained, each a fraction of an ohm to a few ohms of wire estimate in series with a few femtofarads. Removing all of them at once let a readback of four bytes run at default tolerances in 2 minutes, while removing any one group did not. The array no longer carries its series SL and ground-rail estimates (its cell source rail is now the port vssa, so the program testbench still puts 0.2 ohm of rail between the cells and the SL drivers' ground, where the unselected-link figure depends on it), the output buffer's 0.5 ohm V2V estimate is gone, and the loop-probe resistors are 1 kohm, since they carry no current. With the probes at 1 kohm the stall still came back, and so did it with the probes shorted or with ``reltol=1e-3``. The whole-macro testbenches therefore run with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node, and the macro and access testbenches, whose few runs must each finish, also with ``trtol=1`` (ngspice's default is 7). The tight truncation error costs two to four times the CPU time, so the program-verify-read testbench, which runs 50 times, the read-current testbench and the readback testbench go without it, and some of their runs stall. Which node stalls is still open.
+
+Verify of a blow to 20 kohm
+   The first whole-macro runs at fast, fs and sf read all four bytes back right but failed all four verifies, PFb low. The link model blew to its default 20 kohm, which normal read takes as a 1 (flip near 9 kohm) and program-verify-read rightly takes as a weak blow (flip near 35 kohm). The macro testbench now blows its links to 100 kohm, a good blow, and the weak-blow case stays with the program-verify-read testbench.
+
+Cost of the program-verify-read testbench
+   One run of the whole macro through nine program-verify-reads takes about 11 CPU minutes at typical, and its two rows need 50 runs, several times the CI budget. Each pvr run is held to 2 minutes for now, so its rows stay open until the macro simulates faster (the control block alone holds 766 of the 1,328 transistors).
+
+Read rail (bias, ota, v2v_reg)
+------------------------------
+
+OTA cascode bias at full boost
+   The small bias diodes of the folded cascode went into strong inversion at 30 times the current and starved the folding sinks. Widening them to about 1/40 of a cascode left the sinks 0.13 V of headroom idle and 0.45 V boosted.
+
+Bias start-up
+   Three series long PMOS pull-ups with their gates on VSS were too weak, and the reference did not start until VDD was near 2.8 V. One long PMOS with its gate on the reference's own NMOS gate starts it within the ramp at both corners.
+
+Slow regulator start-up
+   At the slow corner the idle OTA (0.25 uA) had to slew the compensation capacitor, and V2V took 33 us to settle. A 5 uA pull-down on the capacitor, enabled while the feedback node is below about 0.85 V, brought it to 9.4 us. Driving the pass gate instead of the capacitor left V2V stalled at 1.86 V, because the capacitor was still uncharged when the detector released. ORing the detector into the boost made the operating point fall back to an unsettled transient, so the detector drives only the pull-down.
+
+V2V step after a read
+   With the bleed and the boost ending together, the idle OTA had to slew the pass gate back and V2V rose 0.12 V. The bleed now ends about 1 us before the boost, at the high trip of a skewed inverter on the hold node.
+
+Phase margin at the fast corner
+   The first compensation gave 45 to 48 degrees at fast, because the pass-gate pole was too low. The pass device went from 60 to 40 um and the boosted zero resistor from 47 to 42 kohm.
+
+Boosted operating point
+   Every boosted operating point failed while a capacitor sat behind an open switch and floated at DC. It was removed, leaving one 8.5 pF capacitor.
+
+Read path (bl_bias, dout_buffer)
+--------------------------------
+
+Load switch position
+   With the switch on the source side of each load mirror, the off mirror's source floated and the bit-line swing coupled into pbias through the gate-drain capacitance. The switch now sits on the drain side, where it also acts as a cascode, and the reference has a matching always-on switch.
+
+Charge kicked onto pbias
+   The idle load-bias OTA (about 0.25 uA a branch) cannot return the switch charge that lands on pbias at the start of a read. A 10 pF hv PMOS capacitor from pbias to V2V absorbs it, and also lets the mirrors follow a V2V droop (the gate drive moved 4 mV during a 0.3 V droop).
+
+Load-bias start-up
+   At power-up V2V drags pbias up through that capacitor, and the idle OTA slews it back at about 0.05 V/us, so a slow-corner read after a 10 us ramp saw 10 % of the load current. A detector NMOS now pulls pbias down whenever the reference node is more than about 0.15 V below the replica trip. Driving the OTA's boost pin instead made the slow operating point fail.
+
+Sense testbench as repeated operating points
+   Each cold operating point took 1,000 to 5,000 iterations with the regulator in the circuit. Continuing a paused transient gave decisions up to 10 % off, because the weak sense inverter needs more than 150 ns to settle near its trip. The testbench now pauses a dummy DC sweep at every point, changes the links and resumes, so each step starts from the last solution.
+
+Control and drivers
+-------------------
+
+SL stage cross-conduction
+   slpb fell about 2 ns before slnd, so the SL stage conducted from VDD to VSS. An interlock now makes slpb a NAND3 with slnd inverted and gates slnd's pull-up with slpb, with inverters skewed to trip near the far rail. The margin is 3.5 ns at turn-on and 0.6 ns at turn-off at typical.
+
+First VDDD monitor
+   Its trip ran from 0.68 to 0.90 V and followed R strongly, at 0.55 uA. It was resized so that rhigh's negative temperature coefficient and the fall of mobility cancel the fall of Vth, and judged from DC sweeps, since ramps had made the 20 mV hysteresis look like 0.12 V.
+
+Power-up testbench at the slow corner
+   ngspice's default maximum step of 32 us stopped the run with 'timestep too small' while VDD passed 0.6 to 0.7 V. The supply ramps are now written as 2 us PWL segments. A PGM falling edge written as 1 us by mistake caused a second stall and is now 1 ns.
+
+Data latch written during PGM
+   A scratch testbench that changed A and DIN while PGM stayed high corrupted a data latch. That is a usage rule: A and DIN must be stable while PGM is high and for a few nanoseconds after it falls.
+
+Rated gate lengths
+   The stress testbench found twelve devices with more than 3.3 V across the gate at less than the rated length. Each read NMOS (MN2) of a programmed row sees VDD on its source with its gate at 0 V, and the regulator's boost and bleed level shifters see VDD on their drains. Both are now drawn at 0.6 um.

@@ -25,7 +25,31 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no layout is drawn yet), from runs made on 2026-12-23. "Sign-off run" is `signoff run signoff/trimlink.toml` on the sources of that day, which was stopped once the regulator and read-path rows had finished; the other figures come from `signoff sim signoff/trimlink.toml BENCH --corner CORNER` with the row's own conditions. The list of open items is `signoff/pending`.
+
+| Row | Limit | Result | Conditions | Run |
+|---|---|---|---|---|
+| function_typical | 0 bits | MACRO_TYP | typical | `signoff sim ... macro --corner typical` |
+| function | 0 bits | MACRO_ALL | each corner | `signoff sim ... macro --corner CORNER` |
+| v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | sign-off run |
+| v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | sign-off run |
+| loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees | five corners, five loop states | sign-off run |
+| reg_startup | 20 us or less | 1.1 to 9.4 us | five corners | sign-off run |
+| read_current | 100 uA or less | 62 to 86 uA | five corners, -40 and 85 C | sign-off run |
+| read_flip | 2 to 25 kohm | 6.9 to 10.6 kohm | five corners, -40 and 85 C, 10 samples (99 of 100 runs) | sign-off run |
+| sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | sign-off run |
+| access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | `signoff sim ... access --corner slow --at vdd=2.3 --at temp=85` |
+| read_dropout (stretch) | 0 bits | 0 bits at fs; the other four corners stalled in ngspice | 2.0 V | sign-off run |
+| pfb_weak_blow | 0.1 of VDDD or less | PFB_WEAK | typical, one run | `signoff sim ... pvr --corner typical --samples 0` |
+| pfb_good_blow | 0.9 of VDDD or more | PFB_GOOD | typical, one run | as above |
+| program_current | 10 mA or more | 14.3 mA | slow, 3.13 V, 85 C | `signoff sim ... prog --corner slow` |
+| unselected_current | 1 uA or less | 0.021 uA | fast, 3.47 V, 85 C | `signoff sim ... prog --corner fast` |
+| standby_current | 20 uA or less | 14.7 uA | typical, 3.3 V | `signoff sim ... idle --corner typical` |
+| powerup_link_current (own) | 100 uA or less | 0.035 uA (typical), 0.064 uA (slow) | each supply first | `signoff sim ... powerup --corner typical`, `--corner slow` |
+| stress_vgs, stress_vds (own) | 3.6 V or less | 4.0 V, unmet | fast, 3.6 V read and 3.47 V program | `signoff sim ... stress --corner fast` |
+| stress_short_devices (own) | 0 | 0 | as above | as above |
+
+The error model, the program-and-verify sequencer with its flow, and the drawn array come in later releases, so their rows are open.
 
 ## Set-up
 
