@@ -11,7 +11,7 @@ generated: cells/fuse_array.spice benches/macro.sp benches/readback.sp benches/p
 cells/fuse_array.spice: design/make_array.py
 	$(PYTHON) design/make_array.py
 
-benches/macro.sp benches/readback.sp benches/pvr.sp benches/access.sp benches/stress.sp: design/make_macro_bench.py
+benches/macro.sp benches/readback.sp benches/pvr.sp benches/access.sp benches/stress.sp &: design/make_macro_bench.py
 	$(PYTHON) design/make_macro_bench.py
 
 # Whole macro at typical, with the bytes it read back

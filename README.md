@@ -30,7 +30,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from runs 
 | Row | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
 | function_typical | 0 bits | MACRO_TYP | typical | `signoff sim ... macro --corner typical` |
-| function | 0 bits | MACRO_ALL | each corner | `signoff sim ... macro --corner CORNER` |
+| function | 0 bits | 0 bits at slow, fast, sf and fs; typical as above | each corner | `signoff sim ... macro --corner CORNER` |
 | v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | sign-off run |
 | v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | sign-off run |
 | loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees | five corners, five loop states | sign-off run |
@@ -40,8 +40,8 @@ Every figure below comes from the schematic (no layout is drawn yet), from runs 
 | sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | sign-off run |
 | access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | `signoff sim ... access --corner slow --at vdd=2.3 --at temp=85` |
 | read_dropout (stretch) | 0 bits | 0 bits at fs; the other four corners stalled in ngspice | 2.0 V | sign-off run |
-| pfb_weak_blow | 0.1 of VDDD or less | PFB_WEAK | typical, one run | `signoff sim ... pvr --corner typical --samples 0` |
-| pfb_good_blow | 0.9 of VDDD or more | PFB_GOOD | typical, one run | as above |
+| pfb_weak_blow | 0.1 of VDDD or less | not measured, open | five corners, 10 samples | a typical run stalled after 14 CPU minutes |
+| pfb_good_blow | 0.9 of VDDD or more | not measured, open | five corners, 10 samples | as above |
 | program_current | 10 mA or more | 14.3 mA | slow, 3.13 V, 85 C | `signoff sim ... prog --corner slow` |
 | unselected_current | 1 uA or less | 0.021 uA | fast, 3.47 V, 85 C | `signoff sim ... prog --corner fast` |
 | standby_current | 20 uA or less | 14.7 uA | typical, 3.3 V | `signoff sim ... idle --corner typical` |
