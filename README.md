@@ -29,7 +29,7 @@ Every figure below comes from the schematic (no layout is drawn yet), from runs 
 
 | Row | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
-| function_typical | 0 bits | MACRO_TYP | typical | `signoff sim ... macro --corner typical` |
+| function_typical | 0 bits | 0 bits (all four bytes read back as 0xE7, 0x21, 0x5A, 0x90, every verify with PFb high) | typical | `signoff sim ... macro --corner typical` |
 | function | 0 bits | 0 bits at slow, fast, sf and fs; typical as above | each corner | `signoff sim ... macro --corner CORNER` |
 | v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | sign-off run |
 | v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | sign-off run |
