@@ -1,6 +1,9 @@
 trimlink sense: normal-read and program-verify-read flip resistance of each column
 
 * read path on row 0, preset blown
+* The operating point needs a hint for the regulator and the load bias; without it one
+* mismatch sample at slow and -40 C failed every fallback of ngspice.
+.nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)=1.0 v(xblbias.vr)=0.8 v(xblbias.vt)=0.8 v(xreg.gate)=2.6
 xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 xblbias pbias ib_blb v2v vdd 0 bl_bias

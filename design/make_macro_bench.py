@@ -207,8 +207,10 @@ def readback_deck():
     waves = Waves()
     samples, end = read_only(waves)
     params = " ".join(f"row{row}={byte}" for row, byte in enumerate(PATTERN))
+    # A 1 ns maximum step: with 20 ns, a read at 2.0 V stopped at the strobe at four of five
+    # corners, and one run at slow with 1 ns went through (see the design notes).
     return deck("trimlink readback testbench: read a preset pattern at vdd", [], params, OPTIONS,
-                "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, f".tran 2n {end * 1e9:.0f}n 0 20n",
+                "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, f".tran 1n {end * 1e9:.0f}n 0 1n",
                 ["run", measurements(samples)])
 
 

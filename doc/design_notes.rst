@@ -22,13 +22,20 @@ Operating point of the whole macro
    With every block in place, the operating point of the whole macro failed in gmin and source stepping, and ngspice's transient fallback stopped with 'timestep too small'. Each subset that lacked the array, the output buffer or the load bias converged. A ``.nodeset`` on V2V, the pass gate, the load bias and the monitor output now starts the Newton iterations near the right state, and the whole macro converges in dynamic gmin stepping. A shunt of 1e12 ohm on every node (``rshunt``) also worked, but it loads the link model's blow timer, so the testbenches use the nodeset.
 
 Whole-macro transient at the read strobe
-   The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, although the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone reproduced the stall once its VDDD came through the testbench's 1 ohm with nothing behind it, and 100 pF of the chip's supply grid on each supply cured that case. In the whole macro, several stiff nodes remained, each a fraction of an ohm to a few ohms of wire estimate in series with a few femtofarads. Removing all of them at once let a readback of four bytes run at default tolerances in 2 minutes, while removing any one group did not. The array no longer carries its series SL and ground-rail estimates (its cell source rail is now the port vssa, so the program testbench still puts 0.2 ohm of rail between the cells and the SL drivers' ground, where the unselected-link figure depends on it), the output buffer's 0.5 ohm V2V estimate is gone, and the loop-probe resistors are 1 kohm, since they carry no current. With the probes at 1 kohm the stall still came back, and so did it with the probes shorted or with ``reltol=1e-3``. The whole-macro testbenches therefore run with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node, and the macro, access and program-verify-read testbenches also with ``trtol=1`` (ngspice's default is 7). The tight truncation error costs two to four times the CPU time, so the read-current, readback, stress and standby testbenches go without it, and some readback runs at 2.0 V stall. Which node stalls is still open.
+   The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, although the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone reproduced the stall once its VDDD came through the testbench's 1 ohm with nothing behind it, and 100 pF of the chip's supply grid on each supply cured that case. In the whole macro, several stiff nodes remained, each a fraction of an ohm to a few ohms of wire estimate in series with a few femtofarads. Removing all of them at once let a readback of four bytes run at default tolerances in 2 minutes, while removing any one group did not. The array no longer carries its series SL and ground-rail estimates (its cell source rail is now the port vssa, so the program testbench still puts 0.2 ohm of rail between the cells and the SL drivers' ground, where the unselected-link figure depends on it), the output buffer's 0.5 ohm V2V estimate is gone, and the loop-probe resistors are 1 kohm, since they carry no current. With the probes at 1 kohm the stall still came back, and so did it with the probes shorted or with ``reltol=1e-3``. The whole-macro testbenches therefore run with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node, and the macro, access and program-verify-read testbenches also with ``trtol=1`` (ngspice's default is 7). The tight truncation error costs two to four times the CPU time, so the read-current, readback, stress and standby testbenches go without it, and some readback runs at 2.0 V stall.
+
+What the stall is
+   Runs by hand of the readback testbench at 2.0 V (schematic, 2026-12-23, in a scratch folder, not committed) showed what the stall is. With ngspice's debug output on, the solution itself turns to NaN (``node ... is nan``), and the node that the error message names, ``xcontrol.xprog.net1``, is only the first node of the netlist, so it says nothing about the cause. Each stall came after the integrator had taken steps of about 10 ns while a slow RC node of the read timer (or, while PGM is high, the SL stage) moved through a gate's threshold. The kit's MOS models have internal gate, source, drain and bulk nodes with femtosecond time constants. The NaN was not traced to one device: a readback at typical still stopped with every kit poly resistor replaced by a plain resistor, and the runs that went through with the link model reduced to a plain resistor, with plain capacitors for the kit MIM capacitors, or with ``vntol=1e-4`` each failed again at another corner or in a longer run, so none of them is a cause. A maximum step of 1 ns took one readback at slow through four reads in 3.5 minutes, where 20 ns and 2 ns stopped; the readback testbench now uses 1 ns. The program-verify-read testbench with 1 ns still stopped at 0.79 us, while the data latches were being loaded.
+
 
 Verify of a blow to 20 kohm
    The first whole-macro runs at fast, fs and sf read all four bytes back right but failed all four verifies, PFb low. The link model blew to its default 20 kohm, which normal read takes as a 1 (flip near 9 kohm) and program-verify-read rightly takes as a weak blow (flip near 35 kohm). The macro testbench now blows its links to 100 kohm, a good blow, and the weak-blow case stays with the program-verify-read testbench.
 
 Cost of the program-verify-read testbench
    One run of the whole macro through nine program-verify-reads, with the lighter simulator settings, stalled after 14 CPU minutes at typical, still loading the data latches at 0.79 us. Its two rows need 50 runs, several times the CI budget even for runs that finish. Each pvr run is held to 2 minutes for now, so its rows stay open until the macro simulates faster (the control block alone holds 766 of the 1,328 transistors).
+
+Operating points of the loops and sense testbenches
+   The clean-clone sign-off run of 2026-12-23 found two operating points that failed every fallback of ngspice: the bl_bias loop state of the loops testbench at sf, and mismatch sample 7 of the sense testbench at slow and -40 C. A ``.nodeset`` on the load bias (and, in sense, on the regulator) fixed both; the sense sample printed the same figures as a run by hand that allowed more Newton iterations instead (itl2 of 50 in place of 20).
 
 Read rail (bias, ota, v2v_reg)
 ------------------------------
@@ -80,6 +87,9 @@ Power-up testbench at the slow corner
 
 Data latch written during PGM
    A scratch testbench that changed A and DIN while PGM stayed high corrupted a data latch. That is a usage rule: A and DIN must be stable while PGM is high and for a few nanoseconds after it falls.
+
+Level-shifter undershoot
+   The stress testbench of the clean-clone sign-off run of 2026-12-23 gave 4.0 V gate-source at fast, against the 3.6 V supply. Its waveforms show an undershoot, not an overshoot. When a shifter's input falls (slsel1 at 4.03 us, for example), the channel charge and overlap capacitance of the input NMOS pull the released output node (slhb1) to -0.52 V before the weak cross-coupled PMOS charges it, for under 1 ns. The PMOS whose gate sits on that node then sees VDD plus the undershoot. The same happens in pd_driver and in the regulator's boost shifter (ls2, -0.36 V). Added capacitance on the node would only shrink the undershoot, while any undershoot at all exceeds the supply. The fix we plan is a source-driven input pair, with the NMOS gates held at VDDD and the logic driving their sources, so that no gate edge couples into the output node. It touches every shifter, so it waits for the next release, and both rows stay open.
 
 Rated gate lengths
    The stress testbench found twelve devices with more than 3.3 V across the gate at less than the rated length. Each read NMOS (MN2) of a programmed row sees VDD on its source with its gate at 0 V, and the regulator's boost and bleed level shifters see VDD on their drains. Both are now drawn at 0.6 um.

@@ -25,29 +25,29 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from runs made on 2026-12-23. "Sign-off run" is `signoff run signoff/trimlink.toml` on the sources of that day, which was stopped once the regulator and read-path rows had finished; the other figures come from `signoff sim signoff/trimlink.toml BENCH --corner CORNER` with the row's own conditions. The list of open items is `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn yet), from runs made on 2026-12-23. "Clean-clone run" is the whole `signoff run signoff/trimlink.toml` that `.ci/run` made in a fresh clone of the commit "Macro run limit for CI contention; function_typical result". In that run the loops testbench at sf and one sense sample (slow, -40 C, sample 7) gave no value because their operating points failed. Both testbenches now carry a `.nodeset`, and those two cases were rerun alone with `signoff sim`. "Earlier sign-off run" is a `signoff run` of the same day that was stopped once the regulator and read-path rows had finished. The list of open items is `signoff/pending`.
 
 | Row | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
-| function_typical | 0 bits | 0 bits (all four bytes read back as 0xE7, 0x21, 0x5A, 0x90, every verify with PFb high) | typical | `signoff sim ... macro --corner typical` |
-| function | 0 bits | 0 bits at slow, fast, sf and fs; typical as above | each corner | `signoff sim ... macro --corner CORNER` |
-| v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | sign-off run |
-| v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | sign-off run |
-| loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees | five corners, five loop states | sign-off run |
-| reg_startup | 20 us or less | 1.1 to 9.4 us | five corners | sign-off run |
-| read_current | 100 uA or less | 62 to 86 uA | five corners, -40 and 85 C | sign-off run |
-| read_flip | 2 to 25 kohm | 6.9 to 10.6 kohm | five corners, -40 and 85 C, 10 samples (99 of 100 runs) | sign-off run |
-| sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | sign-off run |
-| access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | `signoff sim ... access --corner slow --at vdd=2.3 --at temp=85` |
-| read_dropout (stretch) | 0 bits | 0 bits at fs; the other four corners stalled in ngspice | 2.0 V | sign-off run |
-| pfb_weak_blow | 0.1 of VDDD or less | not measured, open | five corners, 10 samples | a typical run stalled after 14 CPU minutes |
+| function_typical | 0 bits | 0 bits (all four bytes read back as 0xE7, 0x21, 0x5A, 0x90, every verify with PFb high) | typical | clean-clone run, and `signoff sim ... macro --corner typical` |
+| function | 0 bits | 0 bits at every corner | five corners | clean-clone run |
+| v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | clean-clone run (worst 1.946 V), earlier sign-off run (range) |
+| v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | clean-clone run (worst 1.19 %), earlier sign-off run (range) |
+| loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees; 62.1 to 85.3 degrees at sf with the nodeset | five corners, five loop states | earlier sign-off run; `signoff sim ... loops --corner sf` |
+| reg_startup | 20 us or less | 1.1 to 9.4 us | five corners | clean-clone run (worst 9.4 us), earlier sign-off run (range) |
+| read_current | 100 uA or less | 62 to 86 uA | five corners, -40 and 85 C | clean-clone run (worst 86.2 uA), earlier sign-off run (range) |
+| read_flip | 2 to 25 kohm | 6.9 to 10.6 kohm | five corners, -40 and 85 C, 10 samples | earlier sign-off run (99 of 100 runs); `signoff sim ... sense --corner slow --at temp=-40 --samples 10` with the nodeset (8.2 to 10.6 kohm, all 10 samples) |
+| sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | as read_flip (3.59 to 4.26 in the slow, -40 C rerun) |
+| access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | clean-clone run |
+| read_dropout (stretch) | 0 bits | 0 bits at typical with a 1 ns maximum step; with 20 ns, four of five corners stopped in ngspice | 2.0 V | `signoff sim ... readback --corner typical --at vdd=2.0`; clean-clone run |
+| pfb_weak_blow | 0.1 of VDDD or less | not measured, open | five corners, 10 samples | runs by hand at typical stopped with 'timestep too small' while loading the data latches |
 | pfb_good_blow | 0.9 of VDDD or more | not measured, open | five corners, 10 samples | as above |
-| program_current | 10 mA or more | 14.3 mA | slow, 3.13 V, 85 C | `signoff sim ... prog --corner slow` |
-| unselected_current | 1 uA or less | 0.021 uA | fast, 3.47 V, 85 C | `signoff sim ... prog --corner fast` |
-| standby_current | 20 uA or less | 14.7 uA | typical, 3.3 V | `signoff sim ... idle --corner typical` |
-| powerup_link_current (own) | 100 uA or less | 0.035 uA (typical), 0.064 uA (slow) | each supply first | `signoff sim ... powerup --corner typical`, `--corner slow` |
-| stress_vgs, stress_vds (own) | 3.6 V or less | 4.0 V, unmet | fast, 3.6 V read and 3.47 V program | `signoff sim ... stress --corner fast` |
-| stress_short_devices (own) | 0 | 0 | as above | as above |
+| program_current | 10 mA or more | 14.3 mA | slow, 3.13 V, 85 C | clean-clone run |
+| unselected_current | 1 uA or less | 0.021 uA | fast, 3.47 V, 85 C | clean-clone run |
+| standby_current | 20 uA or less | 14.7 uA | typical, 3.3 V | clean-clone run |
+| powerup_link_current (own) | 100 uA or less | 0.064 uA (worst of typical, slow and fast) | each supply first | clean-clone run |
+| stress_vgs, stress_vds (own) | 3.6 V or less | 4.0 V, unmet | fast, 3.6 V read and 3.47 V program | clean-clone run |
+| stress_short_devices (own) | 0 | 0 | as above | clean-clone run |
 
 The error model, the program-and-verify sequencer with its flow, and the drawn array come in later releases, so their rows are open.
 
