@@ -25,7 +25,7 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from runs made on 2026-12-23. "Clean-clone run" is the whole `signoff run signoff/trimlink.toml` that `.ci/run` made in a fresh clone of the commit "Macro run limit for CI contention; function_typical result". In that run the loops testbench at sf and one sense sample (slow, -40 C, sample 7) gave no value because their operating points failed. Both testbenches now carry a `.nodeset`, and those two cases were rerun alone with `signoff sim`. "Earlier sign-off run" is a `signoff run` of the same day that was stopped once the regulator and read-path rows had finished. The list of open items is `signoff/pending`.
+Every figure below comes from the schematic (no layout is drawn yet), from runs made on 2026-12-23. "Clean-clone run" is the whole `signoff run signoff/trimlink.toml` that `.ci/run` made in a fresh clone of the commit "Macro run limit for CI contention; function_typical result". In that run the loops testbench at sf and one sense sample (slow, -40 C, sample 7) gave no value because their operating points failed. Both testbenches now carry a `.nodeset`, and the readback testbench a 1 ns maximum step. "Final clean-clone run" is the same run of the commit "Operating-point hints for the loops and sense testbenches; readback with a 1 ns step; stall and stress findings", which ended SIGNOFF OPEN after 2,428 s. "Earlier sign-off run" is a `signoff run` of the same day that was stopped once the regulator and read-path rows had finished. The list of open items is `signoff/pending`.
 
 | Row | Limit | Result | Conditions | Run |
 |---|---|---|---|---|
@@ -33,13 +33,13 @@ Every figure below comes from the schematic (no layout is drawn yet), from runs 
 | function | 0 bits | 0 bits at every corner | five corners | clean-clone run |
 | v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | clean-clone run (worst 1.946 V), earlier sign-off run (range) |
 | v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | clean-clone run (worst 1.19 %), earlier sign-off run (range) |
-| loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees; 62.1 to 85.3 degrees at sf with the nodeset | five corners, five loop states | earlier sign-off run; `signoff sim ... loops --corner sf` |
+| loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees | five corners, five loop states | final clean-clone run (worst 59.9 degrees), earlier sign-off run (range) |
 | reg_startup | 20 us or less | 1.1 to 9.4 us | five corners | clean-clone run (worst 9.4 us), earlier sign-off run (range) |
 | read_current | 100 uA or less | 62 to 86 uA | five corners, -40 and 85 C | clean-clone run (worst 86.2 uA), earlier sign-off run (range) |
-| read_flip | 2 to 25 kohm | 6.9 to 10.6 kohm | five corners, -40 and 85 C, 10 samples | earlier sign-off run (99 of 100 runs); `signoff sim ... sense --corner slow --at temp=-40 --samples 10` with the nodeset (8.2 to 10.6 kohm, all 10 samples) |
-| sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | as read_flip (3.59 to 4.26 in the slow, -40 C rerun) |
+| read_flip | 2 to 25 kohm | 6.9 to 10.6 kohm | five corners, -40 and 85 C, 10 samples | final clean-clone run (lowest 6.91 kohm, all 100 runs), earlier sign-off run (range) |
+| sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | final clean-clone run |
 | access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | clean-clone run |
-| read_dropout (stretch) | 0 bits | 0 bits at typical with a 1 ns maximum step; with 20 ns, four of five corners stopped in ngspice | 2.0 V | `signoff sim ... readback --corner typical --at vdd=2.0`; clean-clone run |
+| read_dropout (stretch) | 0 bits | 0 bits at four corners; at sf ngspice stopped 29 ns after the last sample point, so the run gave no value | 2.0 V | final clean-clone run |
 | pfb_weak_blow | 0.1 of VDDD or less | not measured, open | five corners, 10 samples | runs by hand at typical stopped with 'timestep too small' while loading the data latches |
 | pfb_good_blow | 0.9 of VDDD or more | not measured, open | five corners, 10 samples | as above |
 | program_current | 10 mA or more | 14.3 mA | slow, 3.13 V, 85 C | clean-clone run |
