@@ -25,8 +25,7 @@ Whole-macro transient at the read strobe
    The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, although the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone reproduced the stall once its VDDD came through the testbench's 1 ohm with nothing behind it, and 100 pF of the chip's supply grid on each supply cured that case. In the whole macro, several stiff nodes remained, each a fraction of an ohm to a few ohms of wire estimate in series with a few femtofarads. Removing all of them at once let a readback of four bytes run at default tolerances in 2 minutes, while removing any one group did not. The array no longer carries its series SL and ground-rail estimates (its cell source rail is now the port vssa, so the program testbench still puts 0.2 ohm of rail between the cells and the SL drivers' ground, where the unselected-link figure depends on it), the output buffer's 0.5 ohm V2V estimate is gone, and the loop-probe resistors are 1 kohm, since they carry no current. With the probes at 1 kohm the stall still came back, and so did it with the probes shorted or with ``reltol=1e-3``. The whole-macro testbenches therefore run with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node, and the macro, access and program-verify-read testbenches also with ``trtol=1`` (ngspice's default is 7). The tight truncation error costs two to four times the CPU time, so the read-current, readback, stress and standby testbenches go without it, and some readback runs at 2.0 V stall.
 
 What the stall is
-   Runs by hand of the readback testbench at 2.0 V (schematic, 2026-12-23, in a scratch folder, not committed) showed what the stall is. With ngspice's debug output on, the solution itself turns to NaN (``node ... is nan``), and the node that the error message names, ``xcontrol.xprog.net1``, is only the first node of the netlist, so it says nothing about the cause. Each stall came after the integrator had taken steps of about 10 ns while a slow RC node of the read timer (or, while PGM is high, the SL stage) moved through a gate's threshold. The kit's MOS models have internal gate, source, drain and bulk nodes with femtosecond time constants. The NaN was not traced to one device: a readback at typical still stopped with every kit poly resistor replaced by a plain resistor, and the runs that went through with the link model reduced to a plain resistor, with plain capacitors for the kit MIM capacitors, or with ``vntol=1e-4`` each failed again at another corner or in a longer run, so none of them is a cause. A maximum step of 1 ns took one readback at slow through four reads in 3.5 minutes, where 20 ns and 2 ns stopped; the readback testbench now uses 1 ns. The program-verify-read testbench with 1 ns still stopped at 0.79 us, while the data latches were being loaded.
-
+   Runs by hand of the readback testbench at 2.0 V (schematic, 2026-12-23, in a scratch folder, not committed) showed what the stall is. With ngspice's debug output on, the solution itself turns to NaN (``node ... is nan``), and the node that the error message names, ``xcontrol.xprog.net1``, is only the first node of the netlist, so it says nothing about the cause. Each stall came after the integrator had taken steps of about 10 ns while a slow RC node of the read timer (or, while PGM is high, the SL stage) moved through a gate's threshold. The kit's MOS models have internal gate, source, drain and bulk nodes with femtosecond time constants. The NaN was not traced to one device. A readback at typical still stopped with every kit poly resistor replaced by a plain resistor. With ``vntol=1e-4``, or with the kit's MIM capacitors reduced to their core capacitance without the 55 mohm plate resistor, a readback went through at typical but stopped at other corners. Short runs to the first strobe went through with the link model reduced to a plain resistor and with plain capacitors in the read timer, but they were not run further, so they show nothing either way. A maximum step of 1 ns took one readback at slow through four reads in 3.5 minutes, where 20 ns and 2 ns stopped, and the readback testbench now uses 1 ns. In the final clean-clone sign-off run of 2026-12-23 it read 0 bad bits at four corners, and at sf it stopped 29 ns after its last sample point. The program-verify-read testbench with 1 ns still stopped at 0.79 us, while the data latches were being loaded.
 
 Verify of a blow to 20 kohm
    The first whole-macro runs at fast, fs and sf read all four bytes back right but failed all four verifies, PFb low. The link model blew to its default 20 kohm, which normal read takes as a 1 (flip near 9 kohm) and program-verify-read rightly takes as a weak blow (flip near 35 kohm). The macro testbench now blows its links to 100 kohm, a good blow, and the weak-blow case stays with the program-verify-read testbench.
