@@ -1,18 +1,50 @@
 CONFIG := signoff/trimlink.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all generated macro bench test pytest signoff tables clean
+.PHONY: all generated macro bench test pytest signoff tables crossings long clean gds links layout-png
 
 all: generated
 
 # Generated netlists and decks
-generated: cells/fuse_array.spice benches/macro.sp benches/readback.sp benches/pvr.sp benches/access.sp benches/stress.sp
+generated: build/efuse.osdi cells/fuse_array.spice benches/macro.sp benches/readback.sp benches/pvr.sp benches/access.sp benches/stress.sp \
+	benches/prog.sp benches/powerup.sp build/extracted/fuse_array_links.spice
 
 cells/fuse_array.spice: design/make_array.py
 	$(PYTHON) design/make_array.py
 
+# Link model, loaded by every simulation through [spice] osdi
+build/efuse.osdi: cells/efuse_link.va
+	mkdir -p build
+	openvaf $< -o $@
+
 benches/macro.sp benches/readback.sp benches/pvr.sp benches/access.sp benches/stress.sp &: design/make_macro_bench.py
 	$(PYTHON) design/make_macro_bench.py
+
+benches/prog.sp benches/powerup.sp &: design/make_power_benches.py
+	$(PYTHON) design/make_power_benches.py
+
+# Drawn fuse array: kit devices, layout, extraction, and the netlist with efuse links
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
+
+gds: build/gds/fuse_array.gds
+
+build/gds/array_pcells.gds: design/array_pcells.py
+	$(KLAYOUT) -r design/array_pcells.py
+
+build/gds/fuse_array.gds: design/draw_array.py build/gds/array_pcells.gds
+	$(PYTHON) design/draw_array.py
+
+build/extracted/fuse_array.spice: build/gds/fuse_array.gds cells/fuse_array.spice signoff/fuse_array.toml
+	signoff extract signoff/fuse_array.toml fuse_array
+
+links: build/extracted/fuse_array_links.spice
+
+build/extracted/fuse_array_links.spice: build/extracted/fuse_array.spice design/swap_links.py
+	$(PYTHON) design/swap_links.py
+
+layout-png: build/gds/fuse_array.gds
+	$(KLAYOUT) -r design/plot_array.py
 
 # Whole macro at typical, with the bytes it read back
 macro: generated
@@ -28,12 +60,33 @@ tables:
 	$(PYTHON) design/tables.py switch hv_nmos --length 0.6 --corner ss --temp 85
 	$(PYTHON) design/tables.py switch hv_pmos --length 0.5 --corner ss --temp 85
 
+# A testbench too long for the sign-off run: make long BENCH=pvr
+long: generated
+	signoff sim design/long.toml $(BENCH) --corner typical
+
+# Each block's shortest testbench once at every crossing of the specification's ranges
+CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ff_passives_wcs,ss_passives_bcs
+CROSSING_BENCHES := efuse reg loops startup iread sense access prog idle
+JOBS ?= 4
+
+crossings: generated
+	rm -rf build/crossings
+	for bench in $(CROSSING_BENCHES); do \
+	    signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 1 \
+	        --out build/crossings/$$bench -j $(JOBS) | tee build/crossings.$$bench.log; \
+	done
+	$(PYTHON) design/crossings_table.py build/crossings --output doc/crossings.rst \
+	    --run "make crossings of commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
+
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration in signoff/, each with its wall time and the CPU time of all its runs
 signoff: generated
-	@start=$$(date +%s); status=0; signoff run $(CONFIG) || status=$$?; \
-	echo "sign-off run took $$(( $$(date +%s) - start )) s"; exit $$status
+	@status=0; for config in $(CONFIGS); do \
+	    /usr/bin/time -f "$$config: sign-off took %e s wall time and %U s user plus %S s system CPU time" \
+	        signoff run $$config || status=1; \
+	done; exit $$status
 
 test: pytest signoff
 

@@ -1,4 +1,5 @@
 trimlink read current of unblown links over two back-to-back reads
+.include $ROOT/cells/trimlink.spice
 xdut vdd vddd 0 vref trim0 trim1 a0 a1 a2 a3 a4 din pgm rd tm_en rstb
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb trimlink r_intact=50
 

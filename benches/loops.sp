@@ -24,7 +24,9 @@ rt1 t1_s trim1 1k
 
 * regulator and its bias
 xbias ibreg ibblb vdd vss bias
-xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss v2v_reg
+xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss hold v2v_reg
+* VDDD is up, so the monitor output sits low
+rhold vss hold 1k
 * The bl_bias state's operating point failed at sf without the hint on the load bias.
 .nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias_bl)=1.0 v(xblbias.vr)=0.8 v(xblbias.vt)=0.8
 

@@ -1,85 +1,66 @@
-V2V regulator: settled rail idle and at a full-row read load
-* The load is a transistor equivalent of the read path: a 4 uA PMOS reference on
-* V2V as in bl_bias, eight strong bit-line loads into intact links, and the word
-* line. The macro idles for 2 us from the operating point. rden rises at 2 us, the
-* loads and the word line turn on 20 ns later for 1 us, and rden falls at 3.1 us.
+V2V regulator: settled rail idle and through a full-row read of the whole macro
+.include $ROOT/cells/trimlink.spice
+xdut vdd vddd 0 vref trim0 trim1 a0 a1 a2 a3 a4 din pgm rd tm_en rstb
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb trimlink
 
 * supplies and reference
-vdd vdd_s 0 {vdd}
-rvdd vdd_s vdd 1
-vddd vddd_s 0 {vddd}
-rvddd vddd_s vddd 1
-vss vss 0 0
-vref vref_s 0 1.0
-rvref vref_s vref 1k
+vvdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+cvdd vdd 0 100p
+vvddd vddd_src 0 {vddd}
+rvddd vddd_src vddd 1
+cvddd vddd 0 100p
+vvref vref_src 0 1.0
+rvref vref_src vref 1k
 
-* logic inputs through 1 kohm
-vrd rd_s 0 pwl(0 0 2u 0 2.001u {vddd} 3.1u {vddd} 3.101u 0)
-rrd rd_s rden 1k
-vt0 t0_s 0 0
-rt0 t0_s trim0 1k
-vt1 t1_s 0 0
-rt1 t1_s trim1 1k
+* host inputs: row 0, unprogrammed, one normal read held for 1 us
+* A blank row draws the full load current, eight intact links at once.
+vlow low 0 0
+vhigh high 0 {vddd}
+ra0 low a0 1k
+ra1 low a1 1k
+ra2 low a2 1k
+ra3 low a3 1k
+ra4 low a4 1k
+rdin low din 1k
+rpgm low pgm 1k
+rtm low tm_en 1k
+rtrim0 low trim0 1k
+rtrim1 low trim1 1k
+rrstb high rstb 1k
+vrd rd_src 0 pwl(0 0 0.5u 0 0.501u {vddd} 1.5u {vddd} 1.501u 0)
+rrd rd_src rd 1k
 
-* regulator and its bias
-xbias ibreg ibblb vdd vss bias
-xd_blb ibblb ibblb vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss v2v_reg
+* output loads
+xload0 n0 dout0 vddd 0 sg13g2_inv_1
+xload1 n1 dout1 vddd 0 sg13g2_inv_1
+xload2 n2 dout2 vddd 0 sg13g2_inv_1
+xload3 n3 dout3 vddd 0 sg13g2_inv_1
+xload4 n4 dout4 vddd 0 sg13g2_inv_1
+xload5 n5 dout5 vddd 0 sg13g2_inv_1
+xload6 n6 dout6 vddd 0 sg13g2_inv_1
+xload7 n7 dout7 vddd 0 sg13g2_inv_1
+xloadp np pfb vddd 0 sg13g2_inv_1
 
-* read load equivalent
-* A 4 uA PMOS reference on V2V and eight mirrors at 17 times, each into an intact
-* link and read NMOS (10 kohm), switched by lds as in a full-row read.
-xmlref pbias pbias v2v v2v sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrlref pbias vss vss rppd w=1u l=1150u b=0
-vld ld_s 0 pwl(0 0 2.02u 0 2.021u {vdd} 3.02u {vdd} 3.021u 0)
-rld ld_s lds 1k
-xmld0 bl0 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld1 bl1 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld2 bl2 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld3 bl3 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld4 bl4 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld5 bl5 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld6 bl6 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld7 bl7 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xsw0 bl0 lds cl0 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw1 bl1 lds cl1 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw2 bl2 lds cl2 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw3 bl3 lds cl3 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw4 bl4 lds cl4 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw5 bl5 lds cl5 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw6 bl6 lds cl6 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw7 bl7 lds cl7 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xrc0 cl0 vss vss rppd w=1u l=38.5u b=0
-xrc1 cl1 vss vss rppd w=1u l=38.5u b=0
-xrc2 cl2 vss vss rppd w=1u l=38.5u b=0
-xrc3 cl3 vss vss rppd w=1u l=38.5u b=0
-xrc4 cl4 vss vss rppd w=1u l=38.5u b=0
-xrc5 cl5 vss vss rppd w=1u l=38.5u b=0
-xrc6 cl6 vss vss rppd w=1u l=38.5u b=0
-xrc7 cl7 vss vss rppd w=1u l=38.5u b=0
-
-* word line equivalent, RWL driver and eight read-NMOS gates
-vwl wl_s 0 pwl(0 {vdd} 2.02u {vdd} 2.021u 0 3.02u 0 3.021u {vdd})
-rwl wl_s wlg 1k
-xmwl rwl wlg v2v v2v sg13_hv_pmos w=8u l=0.5u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmwln rwl wlg vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-cwl rwl vss 0.4p
+.nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
+.option method=gear rshunt=1e12 abstol=1e-10
 
 .control
-save v(v2v) v(xreg.gate) i(vdd)
-tran 1n 8u 0 5n
-meas tran v2v_v find v(v2v) at = 1.95u
-meas tran pass_gate_idle_v find v(xreg.gate) at = 1.95u
-meas tran idle_supply_a avg i(vdd) from = 1.5u to = 1.95u
-meas tran v2v_v find v(v2v) at = 3.01u
-meas tran pass_gate_load_v find v(xreg.gate) at = 3.01u
-meas tran load_supply_a avg i(vdd) from = 2.9u to = 3.0u
-meas tran v2v_droop_min_v min v(v2v) from = 2.02u to = 3.02u
-meas tran v2v_at_100ns_v find v(v2v) at = 2.12u
-meas tran v2v_release_max_v max v(v2v) from = 3.02u to = 8u
-meas tran v2v_end_v find v(v2v) at = 7.95u
+save v(xdut.v2v) v(xdut.xreg.gate) v(xdut.xcontrol.strobe) v(vddd) v(dout0) i(vvdd)
+tran 2n 4.5u 0 5n
+meas tran vddd_level find v(vddd) at = 0.45u
+meas tran v2v_v find v(xdut.v2v) at = 0.45u
+meas tran idle_supply_a avg i(vvdd) from = 0.2u to = 0.45u
+meas tran v2v_strobe_v find v(xdut.v2v) when v(xdut.xcontrol.strobe) = 0.5*vddd_level fall = 1
+meas tran v2v_droop_min_v min v(xdut.v2v) from = 0.5u to = 1.5u
+meas tran v2v_v find v(xdut.v2v) at = 1.49u
+meas tran load_supply_a avg i(vvdd) from = 1.4u to = 1.49u
+meas tran v2v_release_max_v max v(xdut.v2v) from = 1.5u to = 4.5u
+meas tran v2v_end_v find v(xdut.v2v) at = 4.45u
+meas tran t_strobe when v(xdut.xcontrol.strobe) = 0.5*vddd_level fall = 1
+let t_strobe_ns = (t_strobe - 0.5005u) * 1e9
 let idle_supply_ua = -idle_supply_a * 1e6
 let load_supply_ma = -load_supply_a * 1e3
-print idle_supply_ua load_supply_ma
+print t_strobe_ns idle_supply_ua load_supply_ma
 .endc
 .end

@@ -1,71 +1,82 @@
-V2V regulator start-up from a 10 us VDD ramp
-* VDDD is present from the start and the macro idles. VDD rises linearly from 0 V
-* to its corner value in 10 us, so it reaches 90 % at 9 us.
+Start-up of the read rail, the bias reference and the load bias from a 10 us VDD ramp
+* VDDD is present from the start and the macro idles. VDD rises linearly from 0 V to its
+* corner value in 10 us, so it reaches 90 % at 9 us. The bias current is read across the
+* reference's rhigh and the load-bias current across R_ref in bl_bias.
 
 * supplies and reference
-vdd vdd_s 0 pwl(0 0 10u {vdd})
-rvdd vdd_s vdd 1
-vddd vddd_s 0 {vddd}
-rvddd vddd_s vddd 1
+vvdd vdd_src 0 pwl(0 0 10u {vdd})
+rvdd vdd_src vdd 1
+cvdd vdd 0 100p
+vvddd vddd_src 0 {vddd}
+rvddd vddd_src vddd 1
+cvddd vddd 0 100p
 vss vss 0 0
-vref vref_s 0 1.0
-rvref vref_s vref 1k
+vvref vref_src 0 1.0
+rvref vref_src vref 1k
 
-* logic inputs through 1 kohm
-vrd rd_s 0 0
-rrd rd_s rden 1k
-vt0 t0_s 0 0
-rt0 t0_s trim0 1k
-vt1 t1_s 0 0
-rt1 t1_s trim1 1k
+* control outputs through 1 kohm, macro idle
+vlow low 0 0
+vhigh high 0 {vddd}
+rrd low rden 1k
+rlds low lds 1k
+rpcg high pcg 1k
+rldw low ldw 1k
+rt0 low trim0 1k
+rt1 low trim1 1k
+rprog low prog 1k
+rslsel0 low slsel0 1k
+rslsel1 low slsel1 1k
+rslsel2 low slsel2 1k
+rslsel3 low slsel3 1k
+rrwsel0 low rwsel0 1k
+rrwsel1 low rwsel1 1k
+rrwsel2 low rwsel2 1k
+rrwsel3 low rwsel3 1k
+rpd0 low pd0 1k
+rpd1 low pd1 1k
+rpd2 low pd2 1k
+rpd3 low pd3 1k
+rpd4 low pd4 1k
+rpd5 low pd5 1k
+rpd6 low pd6 1k
+rpd7 low pd7 1k
 
-* regulator and its bias
+* read rail and bias
 xbias ibreg ibblb vdd vss bias
-xd_blb ibblb ibblb vss vss sg13_hv_nmos w=8u l=4u ng=2 as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss v2v_reg
+xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss hold v2v_reg
+xmonitor hold vddd vdd vss vddd_monitor
 
-* read load equivalent
-* A 4 uA PMOS reference on V2V and eight mirrors at 17 times, each into an intact
-* link and read NMOS (10 kohm), switched by lds as in a full-row read.
-xmlref pbias pbias v2v v2v sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrlref pbias vss vss rppd w=1u l=1150u b=0
-vld ld_s 0 0
-rld ld_s lds 1k
-xmld0 bl0 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld1 bl1 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld2 bl2 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld3 bl3 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld4 bl4 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld5 bl5 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld6 bl6 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xmld7 bl7 pbias v2v v2v sg13_hv_pmos w=34u l=1u ng=4 as=10.2p ad=10.2p ps=68.6u pd=68.6u
-xsw0 bl0 lds cl0 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw1 bl1 lds cl1 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw2 bl2 lds cl2 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw3 bl3 lds cl3 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw4 bl4 lds cl4 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw5 bl5 lds cl5 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw6 bl6 lds cl6 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xsw7 bl7 lds cl7 vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xrc0 cl0 vss vss rppd w=1u l=38.5u b=0
-xrc1 cl1 vss vss rppd w=1u l=38.5u b=0
-xrc2 cl2 vss vss rppd w=1u l=38.5u b=0
-xrc3 cl3 vss vss rppd w=1u l=38.5u b=0
-xrc4 cl4 vss vss rppd w=1u l=38.5u b=0
-xrc5 cl5 vss vss rppd w=1u l=38.5u b=0
-xrc6 cl6 vss vss rppd w=1u l=38.5u b=0
-xrc7 cl7 vss vss rppd w=1u l=38.5u b=0
+* read path
+xblbias pbias ibblb v2v vdd vss bl_bias
+xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold pbias v2v vddd vss
++ dout_buffer
+xrow slsel0 slsel1 slsel2 slsel3 prog rwsel0 rwsel1 rwsel2 rwsel3 hold
++ slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 rwl0 rwl1 rwl2 rwl3 v2v vdd vddd vss row_driver
+xarray slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 rwl0 rwl1 rwl2 rwl3
++ pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd vss vss fuse_array
+xload0 n0 d0 vddd vss sg13g2_inv_1
+xload1 n1 d1 vddd vss sg13g2_inv_1
+xload2 n2 d2 vddd vss sg13g2_inv_1
+xload3 n3 d3 vddd vss sg13g2_inv_1
+xload4 n4 d4 vddd vss sg13g2_inv_1
+xload5 n5 d5 vddd vss sg13g2_inv_1
+xload6 n6 d6 vddd vss sg13g2_inv_1
+xload7 n7 d7 vddd vss sg13g2_inv_1
 
+* The boosted states still fall back to ngspice's transient operating point at typical.
+* As in the whole-macro testbenches, ngspice stalls on the read-path nodes without these.
+.option method=gear rshunt=1e12 abstol=1e-10
 
 .control
-save v(v2v) v(vdd) v(ibreg) v(xreg.gate)
-tran 5n 60u 0 20n
+save v(v2v) v(xbias.nr) v(xblbias.vr)
+tran 5n 40u 0 20n
 let t90 = 9e-6
-meas tran v2v_final find v(v2v) at = 59.9u
+
+* V2V: last sample outside 1.8 to 2.2 V, interpolated to the boundary it crossed
+meas tran v2v_final find v(v2v) at = 39.9u
 if (v2v_final lt 1.8) | (v2v_final gt 2.2)
   echo V2V ends outside 1.8 to 2.2 V, so it never settled
 else
-  * last sample outside the window, then interpolate to the boundary it crossed
   let rail = v(v2v)
   let outside = (rail lt 1.8) | (rail gt 2.2)
   let k = length(rail) - 1
@@ -83,5 +94,32 @@ else
   end
   print t_settle_us
 end
+
+* bias and load-bias currents: last sample more than 5 % from the final value
+meas tran bias_final find v(xbias.nr) at = 39.9u
+let level = v(xbias.nr)
+let outside = abs(level - bias_final) gt 0.05 * bias_final
+let k = length(level) - 1
+while outside[k] = 0
+  let k = k - 1
+end
+let t_bias_settle_us = (time[k+1] - t90) * 1e6
+if t_bias_settle_us lt 0
+  let t_bias_settle_us = 0
+end
+print t_bias_settle_us
+
+meas tran load_bias_final find v(xblbias.vr) at = 39.9u
+let level = v(xblbias.vr)
+let outside = abs(level - load_bias_final) gt 0.05 * load_bias_final
+let k = length(level) - 1
+while outside[k] = 0
+  let k = k - 1
+end
+let t_load_bias_settle_us = (time[k+1] - t90) * 1e6
+if t_load_bias_settle_us lt 0
+  let t_load_bias_settle_us = 0
+end
+print t_load_bias_settle_us
 .endc
 .end

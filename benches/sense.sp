@@ -4,7 +4,7 @@ trimlink sense: normal-read and program-verify-read flip resistance of each colu
 * The operating point needs a hint for the regulator and the load bias; without it one
 * mismatch sample at slow and -40 C failed every fallback of ngspice.
 .nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)=1.0 v(xblbias.vr)=0.8 v(xblbias.vt)=0.8 v(xreg.gate)=2.6
-xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 v2v_reg
+xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 hold v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 xblbias pbias ib_blb v2v vdd 0 bl_bias
 xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7

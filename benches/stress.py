@@ -54,6 +54,28 @@ def split_instance(line):
     return positional[0], positional[1:-1], positional[-1], params
 
 
+def expand_includes(text, folder, depth=0):
+    """The text with every .include line replaced by the file it names, relative to folder."""
+    if depth > 8:
+        raise StressError("includes nested too deep")
+    lines = []
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".include":
+            if len(words) != 2:
+                raise StressError(f"cannot read include line {line!r}")
+            path = pathlib.Path(words[1].strip('"\''))
+            path = path if path.is_absolute() else folder / path
+            try:
+                included = path.read_text()
+            except OSError as error:
+                raise StressError(f"included file {path} cannot be read: {error}") from error
+            lines.append(expand_includes(included, path.parent, depth + 1))
+        else:
+            lines.append(line)
+    return "\n".join(lines)
+
+
 def parse(text):
     """Returns (subcircuits, top-level instance lines); a subcircuit is (ports, lines)."""
     subcircuits = {}
@@ -168,6 +190,7 @@ def main() -> int:
     folder = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
     try:
         text = (folder / "cells.spice").read_text() + "\n" + (folder / "run.sp").read_text()
+        text = expand_includes(text, folder)
         subcircuits, top = parse(text)
         devices = flatten(subcircuits, top)
         worst_vgs, worst_vds, short = stress(devices, read_raw(folder / "stress.raw"))

@@ -36,7 +36,9 @@ rt1 t1_s trim1 1k
 
 * regulator and its bias
 xbias ib ib_blb vdd vss bias
-xreg vref v2v trim0 trim1 rden ib vddd vdd vss v2v_reg
+xreg vref v2v trim0 trim1 rden ib vddd vdd vss hold v2v_reg
+* VDDD is up, so the monitor output sits low
+rhold vss hold 1k
 
 * idle loads: the 4 uA reference of the bit-line load mirrors, and the second bias output
 xmlref pbias pbias v2v v2v sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u

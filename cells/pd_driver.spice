@@ -4,9 +4,15 @@
 
 * column 0
 xinv_pd0 pdsel0_b pdsel0 vddd vss sg13g2_inv_1
-* input pair at VDDD = 1.08 V, ss -40 C: 14 uA/um, 57 uA against about 20 uA of the load at 3.6 V
-xmi_pd0 pdhb0 pdsel0 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd0 pdh0 pdsel0_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd0 pdsel0_lo pdsel0 pdsel0_hi vddd vss sg13g2_nor2_1
+xnorh_pd0 pdsel0_hi pdsel0_b pdsel0_lo vddd vss sg13g2_nor2_1
+* Source-driven input pair: the gates sit on VDDD and logic drives the sources. A gate
+* edge pulled the released output node 0.5 V below VSS, past the PMOS gate rating.
+* The NOR pair releases one side only after the other side's source is low. Released
+* first, the low side's rise lifted the high side 0.1 V above VDD.
+* 14 uA/um at VDDD = 1.08 V, ss -40 C: 57 uA against about 20 uA of the load at 3.6 V
+xmi_pd0 pdhb0 vddd pdsel0_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd0 pdh0 vddd pdsel0_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cross-coupled load kept weak so the 1.08 V input pair wins at 3.6 V
 xmp_pd0 pdhb0 pdh0 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd0 pdh0 pdhb0 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -20,8 +26,10 @@ xmonh0 pd0 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 1
 xinv_pd1 pdsel1_b pdsel1 vddd vss sg13g2_inv_1
-xmi_pd1 pdhb1 pdsel1 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd1 pdh1 pdsel1_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd1 pdsel1_lo pdsel1 pdsel1_hi vddd vss sg13g2_nor2_1
+xnorh_pd1 pdsel1_hi pdsel1_b pdsel1_lo vddd vss sg13g2_nor2_1
+xmi_pd1 pdhb1 vddd pdsel1_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd1 pdh1 vddd pdsel1_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd1 pdhb1 pdh1 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd1 pdh1 pdhb1 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd1 pdh1 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -32,8 +40,10 @@ xmonh1 pd1 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 2
 xinv_pd2 pdsel2_b pdsel2 vddd vss sg13g2_inv_1
-xmi_pd2 pdhb2 pdsel2 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd2 pdh2 pdsel2_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd2 pdsel2_lo pdsel2 pdsel2_hi vddd vss sg13g2_nor2_1
+xnorh_pd2 pdsel2_hi pdsel2_b pdsel2_lo vddd vss sg13g2_nor2_1
+xmi_pd2 pdhb2 vddd pdsel2_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd2 pdh2 vddd pdsel2_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd2 pdhb2 pdh2 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd2 pdh2 pdhb2 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd2 pdh2 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -44,8 +54,10 @@ xmonh2 pd2 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 3
 xinv_pd3 pdsel3_b pdsel3 vddd vss sg13g2_inv_1
-xmi_pd3 pdhb3 pdsel3 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd3 pdh3 pdsel3_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd3 pdsel3_lo pdsel3 pdsel3_hi vddd vss sg13g2_nor2_1
+xnorh_pd3 pdsel3_hi pdsel3_b pdsel3_lo vddd vss sg13g2_nor2_1
+xmi_pd3 pdhb3 vddd pdsel3_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd3 pdh3 vddd pdsel3_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd3 pdhb3 pdh3 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd3 pdh3 pdhb3 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd3 pdh3 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -56,8 +68,10 @@ xmonh3 pd3 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 4
 xinv_pd4 pdsel4_b pdsel4 vddd vss sg13g2_inv_1
-xmi_pd4 pdhb4 pdsel4 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd4 pdh4 pdsel4_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd4 pdsel4_lo pdsel4 pdsel4_hi vddd vss sg13g2_nor2_1
+xnorh_pd4 pdsel4_hi pdsel4_b pdsel4_lo vddd vss sg13g2_nor2_1
+xmi_pd4 pdhb4 vddd pdsel4_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd4 pdh4 vddd pdsel4_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd4 pdhb4 pdh4 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd4 pdh4 pdhb4 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd4 pdh4 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -68,8 +82,10 @@ xmonh4 pd4 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 5
 xinv_pd5 pdsel5_b pdsel5 vddd vss sg13g2_inv_1
-xmi_pd5 pdhb5 pdsel5 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd5 pdh5 pdsel5_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd5 pdsel5_lo pdsel5 pdsel5_hi vddd vss sg13g2_nor2_1
+xnorh_pd5 pdsel5_hi pdsel5_b pdsel5_lo vddd vss sg13g2_nor2_1
+xmi_pd5 pdhb5 vddd pdsel5_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd5 pdh5 vddd pdsel5_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd5 pdhb5 pdh5 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd5 pdh5 pdhb5 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd5 pdh5 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -80,8 +96,10 @@ xmonh5 pd5 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 6
 xinv_pd6 pdsel6_b pdsel6 vddd vss sg13g2_inv_1
-xmi_pd6 pdhb6 pdsel6 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd6 pdh6 pdsel6_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd6 pdsel6_lo pdsel6 pdsel6_hi vddd vss sg13g2_nor2_1
+xnorh_pd6 pdsel6_hi pdsel6_b pdsel6_lo vddd vss sg13g2_nor2_1
+xmi_pd6 pdhb6 vddd pdsel6_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd6 pdh6 vddd pdsel6_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd6 pdhb6 pdh6 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd6 pdh6 pdhb6 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd6 pdh6 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -92,8 +110,10 @@ xmonh6 pd6 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * column 7
 xinv_pd7 pdsel7_b pdsel7 vddd vss sg13g2_inv_1
-xmi_pd7 pdhb7 pdsel7 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_pd7 pdh7 pdsel7_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_pd7 pdsel7_lo pdsel7 pdsel7_hi vddd vss sg13g2_nor2_1
+xnorh_pd7 pdsel7_hi pdsel7_b pdsel7_lo vddd vss sg13g2_nor2_1
+xmi_pd7 pdhb7 vddd pdsel7_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_pd7 pdh7 vddd pdsel7_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_pd7 pdhb7 pdh7 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_pd7 pdh7 pdhb7 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_pd7 pdh7 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -8,9 +8,15 @@ xmhn holdb hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * program mode shifter, shared by the four SL pull-downs
 xinv_prog prog_b prog vddd vss sg13g2_inv_1
-* input pair at VDDD = 1.08 V, ss -40 C: 14 uA/um, 57 uA against about 20 uA of the load at 3.6 V
-xmi_prog proghb prog vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_prog progh prog_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_prog prog_lo prog prog_hi vddd vss sg13g2_nor2_1
+xnorh_prog prog_hi prog_b prog_lo vddd vss sg13g2_nor2_1
+* Source-driven input pair: the gates sit on VDDD and logic drives the sources. A gate
+* edge pulled the released output node 0.5 V below VSS, past the PMOS gate rating.
+* The NOR pair releases one side only after the other side's source is low. Released
+* first, the low side's rise lifted the high side 0.1 V above VDD.
+* 14 uA/um at VDDD = 1.08 V, ss -40 C: 57 uA against about 20 uA of the load at 3.6 V
+xmi_prog proghb vddd prog_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_prog progh vddd prog_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 * cross-coupled load kept weak so the 1.08 V input pair wins at 3.6 V
 xmp_prog proghb progh vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_prog progh proghb vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
@@ -21,8 +27,10 @@ xmr_prog progh hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=
 * The SL PMOS turns on only once slnd is low, and the SL NMOS only once slpb is high,
 * so the output stage never conducts from VDD to VSS.
 xinv_sl0 slsel0_b slsel0 vddd vss sg13g2_inv_1
-xmi_sl0 slhb0 slsel0 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_sl0 slh0 slsel0_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_sl0 slsel0_lo slsel0 slsel0_hi vddd vss sg13g2_nor2_1
+xnorh_sl0 slsel0_hi slsel0_b slsel0_lo vddd vss sg13g2_nor2_1
+xmi_sl0 slhb0 vddd slsel0_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_sl0 slh0 vddd slsel0_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_sl0 slhb0 slh0 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_sl0 slh0 slhb0 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_sl0 slh0 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -48,8 +56,10 @@ xmnbn0 slndb0 slnd0 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=
 
 * row 0, read word line on V2V
 xinv_rw0 rwsel0_b rwsel0 vddd vss sg13g2_inv_1
-xmi_rw0 rwhb0 rwsel0 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_rw0 rwh0 rwsel0_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_rw0 rwsel0_lo rwsel0 rwsel0_hi vddd vss sg13g2_nor2_1
+xnorh_rw0 rwsel0_hi rwsel0_b rwsel0_lo vddd vss sg13g2_nor2_1
+xmi_rw0 rwhb0 vddd rwsel0_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_rw0 rwh0 vddd rwsel0_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_rw0 rwhb0 rwh0 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_rw0 rwh0 rwhb0 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_rw0 rwh0 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -61,8 +71,10 @@ xmwnh0 rwl0 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6
 
 * row 1, SL PMOS gate
 xinv_sl1 slsel1_b slsel1 vddd vss sg13g2_inv_1
-xmi_sl1 slhb1 slsel1 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_sl1 slh1 slsel1_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_sl1 slsel1_lo slsel1 slsel1_hi vddd vss sg13g2_nor2_1
+xnorh_sl1 slsel1_hi slsel1_b slsel1_lo vddd vss sg13g2_nor2_1
+xmi_sl1 slhb1 vddd slsel1_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_sl1 slh1 vddd slsel1_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_sl1 slhb1 slh1 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_sl1 slh1 slhb1 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_sl1 slh1 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -86,8 +98,10 @@ xmnbn1 slndb1 slnd1 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=
 
 * row 1, read word line on V2V
 xinv_rw1 rwsel1_b rwsel1 vddd vss sg13g2_inv_1
-xmi_rw1 rwhb1 rwsel1 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_rw1 rwh1 rwsel1_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_rw1 rwsel1_lo rwsel1 rwsel1_hi vddd vss sg13g2_nor2_1
+xnorh_rw1 rwsel1_hi rwsel1_b rwsel1_lo vddd vss sg13g2_nor2_1
+xmi_rw1 rwhb1 vddd rwsel1_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_rw1 rwh1 vddd rwsel1_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_rw1 rwhb1 rwh1 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_rw1 rwh1 rwhb1 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_rw1 rwh1 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -98,8 +112,10 @@ xmwnh1 rwl1 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6
 
 * row 2, SL PMOS gate
 xinv_sl2 slsel2_b slsel2 vddd vss sg13g2_inv_1
-xmi_sl2 slhb2 slsel2 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_sl2 slh2 slsel2_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_sl2 slsel2_lo slsel2 slsel2_hi vddd vss sg13g2_nor2_1
+xnorh_sl2 slsel2_hi slsel2_b slsel2_lo vddd vss sg13g2_nor2_1
+xmi_sl2 slhb2 vddd slsel2_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_sl2 slh2 vddd slsel2_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_sl2 slhb2 slh2 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_sl2 slh2 slhb2 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_sl2 slh2 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -123,8 +139,10 @@ xmnbn2 slndb2 slnd2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=
 
 * row 2, read word line on V2V
 xinv_rw2 rwsel2_b rwsel2 vddd vss sg13g2_inv_1
-xmi_rw2 rwhb2 rwsel2 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_rw2 rwh2 rwsel2_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_rw2 rwsel2_lo rwsel2 rwsel2_hi vddd vss sg13g2_nor2_1
+xnorh_rw2 rwsel2_hi rwsel2_b rwsel2_lo vddd vss sg13g2_nor2_1
+xmi_rw2 rwhb2 vddd rwsel2_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_rw2 rwh2 vddd rwsel2_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_rw2 rwhb2 rwh2 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_rw2 rwh2 rwhb2 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_rw2 rwh2 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -135,8 +153,10 @@ xmwnh2 rwl2 hold vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6
 
 * row 3, SL PMOS gate
 xinv_sl3 slsel3_b slsel3 vddd vss sg13g2_inv_1
-xmi_sl3 slhb3 slsel3 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_sl3 slh3 slsel3_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_sl3 slsel3_lo slsel3 slsel3_hi vddd vss sg13g2_nor2_1
+xnorh_sl3 slsel3_hi slsel3_b slsel3_lo vddd vss sg13g2_nor2_1
+xmi_sl3 slhb3 vddd slsel3_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_sl3 slh3 vddd slsel3_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_sl3 slhb3 slh3 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_sl3 slh3 slhb3 vdd vdd sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_sl3 slh3 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
@@ -160,8 +180,10 @@ xmnbn3 slndb3 slnd3 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=
 
 * row 3, read word line on V2V
 xinv_rw3 rwsel3_b rwsel3 vddd vss sg13g2_inv_1
-xmi_rw3 rwhb3 rwsel3 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
-xmib_rw3 rwh3 rwsel3_b vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xnorl_rw3 rwsel3_lo rwsel3 rwsel3_hi vddd vss sg13g2_nor2_1
+xnorh_rw3 rwsel3_hi rwsel3_b rwsel3_lo vddd vss sg13g2_nor2_1
+xmi_rw3 rwhb3 vddd rwsel3_lo vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmib_rw3 rwh3 vddd rwsel3_hi vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 xmp_rw3 rwhb3 rwh3 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmpb_rw3 rwh3 rwhb3 v2v v2v sg13_hv_pmos w=0.5u l=1.5u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmr_rw3 rwh3 hold vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u

@@ -26,6 +26,6 @@ xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold p
 xblbias pbias ib_blb v2v vdd vss bl_bias
 
 * read rail and bias
-xreg vref v2v trim0 trim1 rden ib_reg vddd vdd vss v2v_reg
+xreg vref v2v trim0 trim1 rden ib_reg vddd vdd vss hold v2v_reg
 xbias ib_reg ib_blb vdd vss bias
 .ends trimlink

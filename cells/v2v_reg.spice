@@ -1,5 +1,5 @@
 * v2v_reg: 2.0 V read rail, OTA and hv PMOS pass device with a 2-bit trim, read boost and bleed
-.subckt v2v_reg vref v2v trim0 trim1 rden ib vddd vdd vss
+.subckt v2v_reg vref v2v trim0 trim1 rden ib vddd vdd vss reset
 
 * error amplifier
 xota fbs vref gate ib boost vdd vss ota
@@ -53,10 +53,16 @@ xinvh3 bleedw bleedwb vddd vss sg13g2_inv_1
 * level shift to vdd
 * Strong hv NMOS against weak PMOS, since the inputs reach only 1.08 V at ss -40 C. The
 * NMOS drains swing to VDD, so they are drawn at the rated 0.6 um.
-xmls1 ls1 window vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmls2 ls2 holdb vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+* Source-driven pair with NOR drive, as in the row and PD drivers: a gate edge pulled the
+* released node 0.36 V below VSS. reset holds the boost off until VDDD is up, because with
+* both inputs dead the latch floated at mid-rail and stalled the power-up transient.
+xnbl boost_lo window boost_hi vddd vss sg13g2_nor2_1
+xnbh boost_hi holdb boost_lo vddd vss sg13g2_nor2_1
+xmls1 ls1 vddd boost_lo vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmls2 ls2 vddd boost_hi vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmlp1 ls1 ls2 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmlp2 ls2 ls1 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmlr ls2 reset vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 * start-up pull-down
 * A copy of the bottom diode at a fifth of its width against a 0.125 uA source, so det
@@ -76,10 +82,13 @@ xmbn2 boost boostb vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4
 xmbp2 boost boostb vdd vdd sg13_hv_pmos w=4u l=0.5u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 
 * bleed, 50 uA at 2.0 V
-xmlb1 lb1 bleedw vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
-xmlb2 lb2 bleedwb vss vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xnll bleed_lo bleedw bleed_hi vddd vss sg13g2_nor2_1
+xnlh bleed_hi bleedwb bleed_lo vddd vss sg13g2_nor2_1
+xmlb1 lb1 vddd bleed_lo vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+xmlb2 lb2 vddd bleed_hi vss sg13_hv_nmos w=8u l=0.6u as=2.4p ad=2.4p ps=16.6u pd=16.6u
 xmlq1 lb1 lb2 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
 xmlq2 lb2 lb1 vdd vdd sg13_hv_pmos w=0.5u l=2u as=0.15p ad=0.15p ps=1.6u pd=1.6u
+xmlbr lb2 reset vss vss sg13_hv_nmos w=1u l=0.6u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xrbleed v2v bleed vss rppd w=1u l=154u b=0
 xmbleed bleed lb2 vss vss sg13_hv_nmos w=4u l=0.6u as=1.2p ad=1.2p ps=8.6u pd=8.6u
 

@@ -8,8 +8,12 @@ import sys
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
-# Pattern: byte 1 has fewer ones than byte 0, so a stale data latch would fail its verify.
-PATTERN = [0xE7, 0x21, 0x5A, 0x90]
+# Pattern: every column is blown exactly once, and each byte has no more ones than the one
+# before it, so a data latch left at 1 from the byte before would fail its verify.
+PATTERN = [0x0F, 0x30, 0x40, 0x80]
+
+# The readback testbench reads a denser preset pattern, with ones and zeros next to each other.
+READ_PATTERN = [0xE7, 0x21, 0x5A, 0x90]
 
 EDGE = 1e-9
 SETUP = 20e-9
@@ -22,11 +26,21 @@ READ_GAP = 200e-9
 START = 1.0e-6
 PVR_START = 0.2e-6
 PVR_SETUP = 10e-9
-PVR_LATCH_PULSE = 40e-9
-PVR_READ_WIDTH = 200e-9
 PVR_SAMPLE_AFTER = 190e-9
+PVR_READ_WIDTH = 200e-9
 PVR_READ_GAP = 50e-9
+PVR_END_AFTER = 5e-9
 SUPPLY_STEP = 1.0e-6
+
+# Weak column of each row read in the three program-verify-read transients, None for the byte
+# of good blows. Nine reads need three operating points, since only four rows can be set up.
+PVR_GROUPS = [[0, 1, 2, 3], [4, 5, 6, None], [7]]
+
+# Time steps. TSTEP only sets the print grid; TMAX is the longest step the integrator may take
+# while nothing switches, and the edges set the step wherever something does. A 5 ns TMAX
+# stopped at the same time point as 20 ns, so the stall is not a matter of the step cap.
+TSTEP = 10e-9
+TMAX = 20e-9
 
 INPUTS = ["a0", "a1", "a2", "a3", "a4", "din", "pgm", "rd", "tm_en"]
 
@@ -91,7 +105,7 @@ def program_and_read(waves):
 def read_only(waves):
     samples = []
     t = START
-    for row, byte in enumerate(PATTERN):
+    for row, byte in enumerate(READ_PATTERN):
         waves.address(t, row, 0)
         waves.set("rd", t + SETUP, 1)
         samples.append((t + SETUP + SAMPLE_AFTER, "read", row, byte))
@@ -127,6 +141,7 @@ def measurements(samples):
 
 
 DUT = """\
+.include $ROOT/cells/trimlink.spice
 xdut vdd vddd 0 vref trim0 trim1 a0 a1 a2 a3 a4 din pgm rd tm_en rstb
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb trimlink {params}
 
@@ -148,17 +163,17 @@ rrstb rstb_src rstb 1k
 {loads}
 
 * The operating point of the whole macro needs a hint for the regulator and the load bias.
-.nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
-
-* At its default tolerances ngspice stalls at some read strobes with 'timestep too small'.
-* The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
+* The pass gate sits about 0.8 V below VDD, and at VDD = 2.0 V the regulator is in dropout.
+.nodeset v(xdut.v2v)={{min(2.0, vdd - 0.01)}} v(xdut.pbias)=1.0 v(xdut.xreg.gate)={{vdd - 0.8}} v(xdut.hold)=0
 {options}
 """
 
-# The macro, access and program-verify-read testbenches pay for the tight truncation error,
-# which costs two to four times the CPU time; the others use the lighter settings.
-OPTIONS = ".option method=gear rshunt=1e12 abstol=1e-10"
-ROBUST_OPTIONS = OPTIONS + " trtol=1"
+# Gear with a tight truncation-error tolerance (ngspice's default trtol is 7). Looser settings
+# stopped with 'timestep too small' where a read timer's RC node (tdelay, or twidth at the
+# strobe's end) crosses its inverter's threshold and the strobe switches the output latches:
+# gear at 7 in a readback at 2.0 V, gear at 2 in a program-verify-read at 3.3 V, with a 20 ns
+# or a 5 ns maximum step alike. A read costs about a quarter more time points at 1 than at 2.
+OPTIONS = ".option method=gear trtol=1"
 
 
 def loads():
@@ -167,6 +182,18 @@ def loads():
         lines.append(f"xload_{name} {name}_load {name} vddd 0 sg13g2_inv_1")
         lines.append(f"cwire_{name} {name} 0 10f")
     return "\n".join(lines)
+
+
+def tran(end, card=True):
+    return f"{'.' if card else ''}tran {TSTEP * 1e9:.0f}n {end * 1e9:.0f}n 0 {TMAX * 1e9:.0f}n"
+
+
+def save(*nodes):
+    """A save list of the nodes that the measurements read; nothing else is kept."""
+    return ".save " + " ".join(f"v({node})" for node in nodes)
+
+
+DOUT = [f"dout{c}" for c in range(8)]
 
 
 def deck(title, notes, params, options, supply, waves, tran, control):
@@ -199,76 +226,68 @@ def macro_deck():
               f"{read_start * 1e9 - 200:.3f}n {{vdd}})\nrvdd vdd_src vdd 1")
     return deck("trimlink whole-macro testbench: program a pattern at vprog, verify each byte, read back at vdd",
                 ["* The links blow to 100 kohm, a good blow that passes program-verify-read."],
-                "r_blown=100k", ROBUST_OPTIONS, supply, waves, f".tran 2n {end * 1e9:.0f}n 0 20n",
+                "r_blown=100k", OPTIONS, supply, waves, tran(end) + "\n" + save("vddd", "pfb", *DOUT),
                 ["run", measurements(samples)])
 
 
 def readback_deck():
     waves = Waves()
     samples, end = read_only(waves)
-    params = " ".join(f"row{row}={byte}" for row, byte in enumerate(PATTERN))
-    # A 1 ns maximum step: with 20 ns, a read at 2.0 V stopped at the strobe at four of five
-    # corners, and one run at slow with 1 ns went through (see the design notes).
+    params = " ".join(f"row{row}={byte}" for row, byte in enumerate(READ_PATTERN))
     return deck("trimlink readback testbench: read a preset pattern at vdd", [], params, OPTIONS,
-                "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, f".tran 1n {end * 1e9:.0f}n 0 1n",
+                "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, tran(end) + "\n" + save("vddd", *DOUT),
                 ["run", measurements(samples)])
 
 
 def pvr_deck():
-    """Loads the data latches with ones, then runs nine program-verify-reads in one transient.
+    """Nine program-verify-reads in three transients, with the data latches loaded with ones.
 
-    Rows 0 to 3 each hold one link at 10 kohm (columns 0 to 3, then 4 to 7), the others at
-    50 kohm. The transient pauses between the groups while the links are changed.
+    Every row is preset to 0xFF at 50 kohm. In each transient, some rows get one link altered
+    to 10 kohm, and a row left alone gives the byte of good blows.
     """
     waves = Waves()
     t = PVR_START
-    for column in range(8):
-        waves.address(t, 0, column)
-        waves.set("din", t, 1)
-        waves.set("pgm", t + PVR_SETUP, 1)
-        t += PVR_SETUP + PVR_LATCH_PULSE
-        waves.set("pgm", t, 0)
-        t += PVR_SETUP
-    waves.set("din", t, 0)
     waves.set("tm_en", t, 1)
     samples = []
-    for read in range(9):
-        waves.address(t, read % 4, 0)
+    for row in range(4):
+        waves.address(t, row, 0)
         waves.set("rd", t + PVR_SETUP, 1)
         samples.append(t + PVR_SETUP + PVR_SAMPLE_AFTER)
         t += PVR_SETUP + PVR_READ_WIDTH
         waves.set("rd", t, 0)
         t += PVR_READ_GAP
-    end = t
 
-    def links(weak):
-        """alter lines giving row r a 10 kohm link in column weak[r] and 50 kohm elsewhere"""
-        lines = []
+    # Each transient starts from its own operating point. Pausing one transient to alter the
+    # links and resuming it failed to converge on the first step after the change.
+    control = []
+    for group in PVR_GROUPS:
+        control.append("")
         for row in range(4):
-            for column in range(8):
-                value = "10k" if weak.get(row) == column else "50k"
-                lines.append(f"alter @r.xdut.xarray.xf_{row}_{column}.rb[resistance] = {value}")
-        return lines
+            weak = group[row] if row < len(group) else None
+            control += [f"alter @r.xdut.xarray.xf_{row}_{column}.rb[resistance] = {'10k' if column == weak else '50k'}"
+                        for column in range(8)]
+        control.append(tran(samples[len(group) - 1] + PVR_END_AFTER, card=False))
+        for row, weak in enumerate(group):
+            name = f"{row}_{'good' if weak is None else weak}"
+            figure = "pfb_50k_level" if weak is None else "pfb_10k_level"
+            at = f"at={samples[row] * 1e9:.3f}n"
+            control += [
+                f"meas tran pfb{name} find v(pfb) {at}",
+                f"meas tran vddd{name} find v(vddd) {at}",
+                f"let {figure} = pfb{name} / vddd{name}",
+                f"print {figure}",
+            ]
 
-    def pause(before_read):
-        return [f"stop when time > {(samples[before_read] - PVR_SAMPLE_AFTER - 2 * PVR_SETUP) * 1e9:.3f}n"]
-
-    control = links({row: row for row in range(4)}) + pause(4) + ["run"]
-    control += links({row: row + 4 for row in range(4)}) + ["delete all"] + pause(8) + ["resume"]
-    control += links({}) + ["delete all", "resume"]
-    for index, sample in enumerate(samples):
-        figure = "pfb_50k_level" if index == 8 else "pfb_10k_level"
-        at = f"at={sample * 1e9:.3f}n"
-        control += [
-            f"meas tran pfb{index} find v(pfb) {at}",
-            f"meas tran vddd{index} find v(vddd) {at}",
-            f"let {figure} = pfb{index} / vddd{index}",
-            f"print {figure}",
-        ]
+    # Every PGM pulse writes its column's data latch, so the latches start loaded instead of
+    # being written by eight pulses that take no part in the figure.
+    latches = ["* data latches loaded with ones"]
+    for columns in (range(4), range(4, 8)):
+        latches.append(".ic " + " ".join(f"v(xdut.xcontrol.xdata{c}.qint)={{vddd}} v(xdut.xcontrol.xdata{c}.qint_b)=0"
+                                         for c in columns))
+    params = "r_blown=50k " + " ".join(f"row{row}=255" for row in range(4))
     return deck("trimlink program-verify-read testbench: links blown only to 10 kohm, then a byte at 50 kohm",
-                [], "row0=255 row1=255 row2=255 row3=255 r_blown=50k", ROBUST_OPTIONS,
-                "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, f".tran 2n {end * 1e9:.0f}n 0 20n",
-                control)
+                latches, params, OPTIONS, "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves,
+                save("vddd", "pfb"), control[1:])
 
 
 def access_deck():
@@ -303,8 +322,8 @@ def access_deck():
                      f" + 1e6 * (end_dout{column} {wrong} 0.5 * vddd_level)")
         lines.append("print t_access_ns")
     return deck("trimlink access-time testbench: RD rising to DOUT valid, reading 0 and 1", [],
-                "row0=85 row1=170", ROBUST_OPTIONS, "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves,
-                f".tran 1n {t * 1e9:.0f}n 0 5n", ["run", *lines])
+                "row0=85 row1=170", OPTIONS, "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves,
+                tran(t) + "\n" + save("vddd", "rd", "xdut.v2v", "xdut.xcontrol.strobe", *DOUT), ["run", *lines])
 
 
 def stress_deck():
@@ -333,7 +352,7 @@ def stress_deck():
               f"{program_start * 1e9 - 100:.3f}n {{vprog}})\nrvdd vdd_src vdd 1")
     return deck("trimlink stress testbench: reading at vdd, then programming at vprog",
                 ["* benches/stress.py reads stress.raw and prints the largest device voltages."],
-                "row0=170", OPTIONS, supply, waves, f".tran 1n {end * 1e9:.0f}n 0 10n",
+                "row0=170", OPTIONS, supply, waves, tran(end),
                 ["run", "set filetype=binary", "write stress.raw"])
 
 

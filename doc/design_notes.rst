@@ -27,6 +27,18 @@ Whole-macro transient at the read strobe
 What the stall is
    Runs by hand of the readback testbench at 2.0 V (schematic, 2026-12-23, in a scratch folder, not committed) showed what the stall is. With ngspice's debug output on, the solution itself turns to NaN (``node ... is nan``), and the node that the error message names, ``xcontrol.xprog.net1``, is only the first node of the netlist, so it says nothing about the cause. Each stall came after the integrator had taken steps of about 10 ns while a slow RC node of the read timer (or, while PGM is high, the SL stage) moved through a gate's threshold. The kit's MOS models have internal gate, source, drain and bulk nodes with femtosecond time constants. The NaN was not traced to one device. A readback at typical still stopped with every kit poly resistor replaced by a plain resistor. With ``vntol=1e-4``, or with the kit's MIM capacitors reduced to their core capacitance without the 55 mohm plate resistor, a readback went through at typical but stopped at other corners. Short runs to the first strobe went through with the link model reduced to a plain resistor and with plain capacitors in the read timer, but they were not run further, so they show nothing either way. A maximum step of 1 ns took one readback at slow through four reads in 3.5 minutes, where 20 ns and 2 ns stopped, and the readback testbench now uses 1 ns. In the final clean-clone sign-off run of 2026-12-23 it read 0 bad bits at four corners, and at sf it stopped 29 ns after its last sample point. The program-verify-read testbench with 1 ns still stopped at 0.79 us, while the data latches were being loaded.
 
+Link model as a Verilog-A device
+   The B-source link model was suspected of the whole-macro stalls, so the link is now a Verilog-A device compiled by OpenVAF (``cells/efuse_link.va``), with an internal count node, tanh steps of bounded argument and exact derivatives. The self-sustaining part of the count gave it a second stable DC state (blown), and Newton could land an intact link there. The count is now held at zero during the operating point, and an operating point with 10 mA forced into a link gives 0.75 V (intact). The efuse testbench holds the model to four rows of its own at every corner.
+
+Stall at the read strobe is not the link model
+   With ngspice's default step control the whole-macro runs still stop 85 to 115 ns after RD rises, at the read strobe, and they do so with plain-resistor links too (schematic, hand runs at typical and 2.0 V, 2026-12-23). The integrator takes steps of 10 to 13 ns while the read timer's RC node crosses the threshold of the inverter it drives, and the next Newton solve fails at every smaller step. A tighter truncation error (gear with trtol of 1 or 3) took one read through, where trtol 3 alone with trapezoidal integration did not. The whole-macro testbenches therefore keep gear and a tight trtol, chosen per testbench. The device behind the NaN is still not found.
+
+Power-up transient of the whole macro
+   With the whole macro in the power-up testbench, the run stopped with 'timestep too small' as VDDD passed about 0.6 V with VDD already up, at typical, with 2 us supply segments and with plain-resistor links alike. A 1e12 ohm shunt on every node took it through, which pointed at a floating node. The regulator's boost and bleed shifters had no reset, so with VDDD down their latches floated at mid-rail (ls1 at 1.4 V with the boost on) and resolved slowly as VDDD rose. v2v_reg now takes the monitor's hold (port reset) and pulls both shifters into their idle state while VDDD is down. The testbench then ran through, 0.36 uA largest link current at typical, 3.7 CPU minutes (schematic, ``signoff sim ... powerup --corner typical``). Its supplies ramp in 20 us of 0.1 us PWL segments, and the second supply follows 1 ms behind, far longer than the regulator's start-up of about 10 us, so every block has settled.
+
+Program testbench with the real read rail
+   prog now runs the regulator, its bias and the read path in place of a 2.0 V source on V2V. It gives 14.34 mA into a 100 ohm link at slow, 3.13 V, 85 C and 0.011 uA in the worst unselected link (schematic, ``signoff sim ... prog --corner slow``). The whole operating point takes about 34 s of each run.
+
 Verify of a blow to 20 kohm
    The first whole-macro runs at fast, fs and sf read all four bytes back right but failed all four verifies, PFb low. The link model blew to its default 20 kohm, which normal read takes as a 1 (flip near 9 kohm) and program-verify-read rightly takes as a weak blow (flip near 35 kohm). The macro testbench now blows its links to 100 kohm, a good blow, and the weak-blow case stays with the program-verify-read testbench.
 
@@ -56,6 +68,12 @@ Phase margin at the fast corner
 
 Boosted operating point
    Every boosted operating point failed while a capacitor sat behind an open switch and floated at DC. It was removed, leaving one 8.5 pF capacitor.
+
+Read rail during a full-row read
+   With the real read path as the load (the reg testbench now runs the whole macro through one read of a blank row), V2V falls to 1.64 V at typical and sits at 1.72 V at the strobe, against 1.8 V (schematic, ``signoff sim ... reg --corner typical``). The pass gate must move about 0.6 V, and the compensation node follows through Rz with a 300 ns tail, so the droop is set by the loop's mid-band gain, not by how early the boost starts. Starting the boost 20 ns before the loads alone did not help. A feed-forward step on Cz, made by a VDDD inverter driving 8.5 pF when the row current arrives, brought the strobe level to 1.88 to 1.97 V over the corners tried. Its capacitor returned to a VDDD node, though, so Cz followed only half of the VDD ramp at power-up, and V2V followed VDD to 3.29 V and took 28 us to settle. The kick must be referred to VDD with a swing that does not follow VDD, and it over-drives a row of blown links or a program-verify read, whose load is smaller. It is not in the circuit, and the row stays open.
+
+Loops testbench with the real read path
+   A loops testbench with bl_bias, dout_buffer, the row driver and the array as the regulator's load found its idle and boosted operating points only through ngspice's transient fallback at typical and fast, and at slow the boosted full-load state failed every fallback, with a node shunt too. The testbench keeps its transistor equivalent of the load for now.
 
 Read path (bl_bias, dout_buffer)
 --------------------------------
@@ -88,7 +106,26 @@ Data latch written during PGM
    A scratch testbench that changed A and DIN while PGM stayed high corrupted a data latch. That is a usage rule: A and DIN must be stable while PGM is high and for a few nanoseconds after it falls.
 
 Level-shifter undershoot
-   The stress testbench of the clean-clone sign-off run of 2026-12-23 gave 4.0 V gate-source at fast, against the 3.6 V supply. Its waveforms show an undershoot, not an overshoot. When a shifter's input falls (slsel1 at 4.03 us, for example), the channel charge and overlap capacitance of the input NMOS pull the released output node (slhb1) to -0.52 V before the weak cross-coupled PMOS charges it, for under 1 ns. The PMOS whose gate sits on that node then sees VDD plus the undershoot. The same happens in pd_driver and in the regulator's boost shifter (ls2, -0.36 V). Added capacitance on the node would only shrink the undershoot, while any undershoot at all exceeds the supply. The fix we plan is a source-driven input pair, with the NMOS gates held at VDDD and the logic driving their sources, so that no gate edge couples into the output node. It touches every shifter, so it waits for the next release, and both rows stay open.
+   The stress testbench of the first release gave 4.0 V gate-source at fast, against the 3.6 V supply. Its waveforms show an undershoot, not an overshoot. When a shifter's input fell (slsel1 at 4.03 us, for example), the channel charge and overlap capacitance of the input NMOS pulled the released output node (slhb1) to -0.52 V before the weak cross-coupled PMOS charged it, for under 1 ns, and the PMOS whose gate sits on that node saw VDD plus the undershoot. The same happened in pd_driver and in the regulator's boost and bleed shifters (ls2, -0.36 V). Every shifter now has a source-driven input pair. The NMOS gates sit on VDDD and logic drives their sources, so no gate edge reaches the output node. In a testbench of one pd_driver column at fast (schematic, ``signoff sim`` of a scratch configuration, 2026-12-23), the undershoot went from -0.48 V to -0.003 V.
+
+Level-shifter overshoot
+   With the sources driven by an inverter and a buffer, the same pd_driver testbench showed the high output node 0.1 V above VDD (3.697 V at fast). The inverter releases the low side first, and the source of its input NMOS rises by VDDD within a few hundred picoseconds and lifts the low node with it, which couples into the high node through the cross-coupled PMOS before the other side has started to fall. A pair of NOR gates now drives the two sources, so that one side is released only after the other side's source is low. The overshoot fell to 3.615 V and the undershoot to -0.016 V. What remains is the feedthrough of the standard cells' own edges, and the stress rows still see it (see signoff/pending).
 
 Rated gate lengths
    The stress testbench found twelve devices with more than 3.3 V across the gate at less than the rated length. Each read NMOS (MN2) of a programmed row sees VDD on its source with its gate at 0 V, and the regulator's boost and bleed level shifters see VDD on their drains. Both are now drawn at 0.6 um.
+
+Drawn array
+-----------
+
+Finger strips too narrow for the program current
+   The kit's multi-finger PCells leave a strip about 0.2 um wide between gates, which cannot carry the 4 mA of a finger. MN1, the SL PMOS and the read-return NMOS are drawn as single fingers side by side, each with its own source and drain, so the shared regions carry 2.26 um of Metal1 and Metal2. LVS merges the fingers back into the schematic's devices.
+
+Too few vias under the link
+   The first pad under a link's bottom head held 24 Via1, good for 9.6 mA. The drawing script now checks every via array against the current it carries, and that pad holds 110.
+
+n-tap and thick-oxide rules
+   The n-tap strip ran 0.38 um past the pull-up's NWell (NW.d, NW.e), and the PMOS PCell's own thick-oxide boxes reached past the row's box and left 76 TGO.e notches. The tap now stays inside the well and the row's box covers the PCells' boxes.
+
+Extracted array hidden under the listed top level
+   Given by a netlist key, the swapped array missed the link model and was ignored under the listed trimlink cell, so a readback simulated rsil links and read 14 bits wrong. The configuration now lists leaf cells only, every whole-macro testbench includes ``cells/trimlink.spice`` itself, and the swapped netlist includes the link model after the array.
+

@@ -97,3 +97,53 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - minor
      - RD, A and TM_EN must stay stable until the access time has passed, and DOUT holds until the next read. The datasheet gives the minimum RD width, and the macro bench uses it.
      - macro and access use a 300 ns RD pulse, pvr a 200 ns one
+
+Review of the first release
+---------------------------
+
+The first release was read again once it simulated, by running its testbenches outside CI at one thread each and reading the waveforms. The cases below were found that way, and each fix is in the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - P1
+     - readback at sf and 2.0 V stopped with 'timestep too small' 9 ns after RD fell. The link model's B-source blow timer was suspected, because the same deck with plain resistors ran through.
+     - serious
+     - The link model is now a Verilog-A device compiled by OpenVAF, with an internal count node, smooth bounded steps and exact derivatives. Later runs showed that the stall at the read strobe also happens with plain-resistor links, so the link model was not its cause (design notes, Whole-macro transient at the read strobe).
+     - efuse (own rows link_no_blow, link_blow_time, link_blown_resistance, link_intact_resistance)
+   * - P2
+     - One macro run did not finish in 25 CPU minutes, a pvr run took 12, and the whole sign-off 2,428 s on 8 cores, against 150 CPU minutes in all and 10 for any run.
+     - serious
+     - Fewer blows in the function pattern, ``.save`` of measured nodes only, a pvr testbench that starts with its data latches loaded, and integration settings chosen per testbench. CI prints each configuration's wall and CPU time.
+     - the sign-off run of ``.ci/run``
+   * - P3
+     - pvr was held to 2 minutes a run, so its runs failed on purpose.
+     - serious
+     - No testbench has a time limit below the default.
+     - pvr (pfb_weak_blow, pfb_good_blow)
+   * - P4
+     - The loops and reg_startup testbenches loaded the regulator with PMOS mirrors into rppd made up in the testbench.
+     - minor
+     - Both use dout_buffer, bl_bias and the array as the load. The start-up of bias and bl_bias is held by rows of its own.
+     - loops (loop_phase_margin), reg_startup (reg_startup, bias_startup, load_bias_startup)
+   * - P5
+     - prog fed V2V from an ideal source, and powerup simulated only the drivers with a bench V2V.
+     - minor
+     - prog uses the regulator, its bias and the read path. powerup runs the whole macro, each supply first with the other 1 ms behind.
+     - prog (program_current, unselected_current), powerup (powerup_link_current)
+   * - P6
+     - During a full-row read V2V fell to 1.61 to 1.66 V over the corners, and sat at 1.64 to 1.78 V at the strobe, outside 1.8 to 2.2 V.
+     - serious
+     - A feed-forward of the row current into the pass gate, timed from RD behind the same RC delay as the loads.
+     - own row v2v_read_strobe at every corner, -40 and 85 C
+   * - P7
+     - When a level shifter's input fell, the input NMOS pulled the released output 0.36 to 0.52 V below VSS, so a PMOS gate saw 4.0 V at fast.
+     - serious
+     - Source-driven input pairs in every shifter, with a NOR pair in the drivers' shifters that releases one side only after the other side's source is low.
+     - stress (stress_vgs, stress_vds)

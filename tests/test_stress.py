@@ -108,3 +108,16 @@ def test_garbled_inputs_fail(tmp_path):
 def test_main_fails_without_run_folder(tmp_path, monkeypatch):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
     assert stress.main() == 1
+
+
+def test_included_subcircuits_are_flattened(tmp_path):
+    (tmp_path / "sub").mkdir()
+    (tmp_path / "sub" / "pair.spice").write_text(NETLIST.split(".subckt top")[0])
+    text = f'.include "{tmp_path / "sub" / "pair.spice"}"\n.subckt top' + NETLIST.split(".subckt top")[1]
+    found = stress.flatten(*stress.parse(stress.expand_includes(text, tmp_path)))
+    assert len(found) == 4
+
+
+def test_missing_include_fails(tmp_path):
+    with pytest.raises(stress.StressError, match="cannot be read"):
+        stress.expand_includes(".include nothing_here.spice\n", tmp_path)

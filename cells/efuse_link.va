@@ -1,0 +1,61 @@
+// efuse_link: intact conductance of a silicided poly link, switched off once the link blows
+`include "disciplines.vams"
+
+module efuse_link(a, b);
+    inout a, b;
+    electrical a, b;
+
+    // blow count, 0 intact and about 1.1 once blown
+    electrical count;
+
+    parameter real r_intact = 75 from (0:inf);
+    parameter real r_blown = 20k from (0:inf);
+    parameter integer blown = 0 from [0:1];
+    parameter real blow_current = 8m from (0:inf);
+    parameter real blow_time = 0.5u from (0:inf);
+
+    // step widths
+    // The current step is 2 % of the blow current, so 0.9 and 1.1 times it sit 5 widths away.
+    // The timer steps are 1 % of a full count, about 5 ns of a 0.5 us blow.
+    parameter real current_width = 0.02 from (0:inf);
+    parameter real timer_width = 0.01 from (0:inf);
+
+    // scale of the timer node's equation, so its currents sit far above abstol
+    parameter real timer_scale = 1m from (0:inf);
+
+    real g_blown, g_extra, opened, current, over, latch, run, top, leak;
+
+    analog begin
+        g_blown = 1 / r_blown;
+        g_extra = 1 / r_intact - g_blown;
+
+        // Smooth steps of bounded argument, so every derivative is exact and finite.
+        if (blown)
+            opened = 1;
+        else
+            opened = 0.5 * (1 + tanh((V(count) - 1.0) / (2 * timer_width)));
+
+        I(a, b) <+ V(a, b) * g_extra * (1 - opened);
+
+        // The timer counts the present link current, so a blown link with the program
+        // voltage across it does not count on. Its square keeps the step smooth at zero.
+        current = V(a, b) * (g_blown + g_extra * (1 - opened));
+        over = 0.5 * (1 + tanh((current * current - blow_current * blow_current)
+                               / (2 * current_width * blow_current * blow_current)));
+
+        // Past 0.97 the timer runs on by itself, because the current falls as the link opens.
+        latch = 0.5 * (1 + tanh((V(count) - 0.97) / timer_width));
+        run = 1 - (1 - over) * (1 - latch);
+        top = 0.5 * (1 - tanh((V(count) - 1.1) / timer_width));
+
+        // A leak of a thousandth of the count rate holds a blown count just below its top.
+        leak = 1e-3 * V(count);
+
+        // The operating point holds the count at zero. With the latch, the count has a second
+        // stable DC state (blown), and Newton could land in it.
+        if (analysis("static"))
+            I(count) <+ timer_scale * V(count);
+        else
+            I(count) <+ timer_scale * (blow_time * ddt(V(count)) - run * top + leak);
+    end
+endmodule

@@ -1,0 +1,39 @@
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "design"))
+
+import crossings_table  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+
+def test_rows_keep_their_worst_value_place_and_status():
+    text = crossings_table.document(CASES / "crossings", "make crossings of a test")
+    assert "Run: make crossings of a test" in text
+    assert "\nreg\n---\n" in text
+    met = text.index("1.9461 V")
+    missed = text.index("41.2 deg")
+    assert met < missed
+    assert "ff_cold" in text[met:missed] and "met on the schematic" in text[met:missed]
+    assert "ss_hot" in text[missed:] and "missed on the schematic" in text[missed:]
+
+
+def test_garbled_table_fails():
+    with pytest.raises(crossings_table.TableError, match="cannot read"):
+        crossings_table.document(CASES / "crossings_garbled", "run")
+
+
+def test_missing_table_fails():
+    with pytest.raises(crossings_table.TableError, match="missing"):
+        crossings_table.document(CASES / "crossings_missing", "run")
+
+
+def test_other_columns_fail(tmp_path):
+    (tmp_path / "reg" / "spec").mkdir(parents=True)
+    (tmp_path / "reg" / "spec" / "table.md").write_text("| Row | Value |\n|---|---|\n| a | 1 |\n")
+    with pytest.raises(crossings_table.TableError, match="unexpected columns"):
+        crossings_table.document(tmp_path, "run")

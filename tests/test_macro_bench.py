@@ -1,0 +1,74 @@
+import pathlib
+import re
+import sys
+
+import pytest
+
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent / "design"))
+import make_macro_bench as bench  # noqa: E402
+
+
+def ones(byte):
+    return bin(byte).count("1")
+
+
+def test_pattern_blows_every_column():
+    blown = 0
+    for byte in bench.PATTERN:
+        blown |= byte
+    assert blown == 0xFF
+    assert sum(map(ones, bench.PATTERN)) < sum(map(ones, bench.READ_PATTERN))
+
+
+def test_pattern_clears_a_latch_after_a_fuller_byte():
+    pairs = zip(bench.PATTERN, bench.PATTERN[1:])
+    assert any(ones(later) < ones(earlier) and earlier & ~later for earlier, later in pairs)
+
+
+def test_waves_step_forward_only():
+    waves = bench.Waves()
+    waves.set("rd", 10e-9, 1)
+    with pytest.raises(ValueError):
+        waves.set("rd", 5e-9, 0)
+
+
+def test_macro_pulses_every_column_of_every_byte():
+    waves = bench.Waves()
+    samples, _, _ = bench.program_and_read(waves)
+    pgm = waves.points["pgm"]
+    rises = sum(1 for (_, before), (_, after) in zip(pgm, pgm[1:]) if after > before)
+    assert rises == 8 * len(bench.PATTERN)
+    assert [kind for _, kind, _, _ in samples] == ["verify"] * 4 + ["read"] * 4
+
+
+@pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.pvr_deck, bench.access_deck])
+def test_decks_save_what_they_measure(maker):
+    text = maker()
+    saved = set(re.findall(r"v\(([^)]+)\)", next(line for line in text.splitlines() if line.startswith(".save"))))
+    control = text[text.index(".control"):]
+    measured = set(re.findall(r"(?:find|when) v\(([^)]+)\)", control))
+    assert measured and measured <= saved
+
+
+@pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.pvr_deck, bench.access_deck,
+                                   bench.stress_deck])
+def test_decks_share_step_control(maker):
+    text = maker()
+    assert not re.search(r"rshunt|abstol", text)
+    assert re.findall(r"^\.option .*", text, re.M) == [".option method=gear trtol=1"]
+    trans = re.findall(r"^\.?tran (\S+) (\S+) 0 (\S+)$", text, re.M)
+    assert trans and all(tmax == "20n" for _, _, tmax in trans)
+
+
+def test_pvr_weakens_each_column_once():
+    text = bench.pvr_deck()
+    weak = [re.search(r"xf_\d_(\d)", line).group(1) for line in text.splitlines()
+            if line.startswith("alter") and line.endswith("= 10k")]
+    assert sorted(weak) == [str(c) for c in range(8)]
+    assert text.count("print pfb_10k_level") == 8 and text.count("print pfb_50k_level") == 1
+
+
+def test_pvr_reads_from_fresh_operating_points():
+    text = bench.pvr_deck()
+    assert "resume" not in text and "stop when" not in text
+    assert len(re.findall(r"^tran ", text, re.M)) == len(bench.PVR_GROUPS)

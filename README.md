@@ -53,14 +53,14 @@ The error model, the program-and-verify sequencer with its flow, and the drawn a
 
 ## Set-up
 
-The project needs the `signoff` command, ngspice 45, the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT`, Python 3 and GNU make. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
+The project needs the `signoff` command, ngspice 45, OpenVAF (the link model is Verilog-A), Magic, Netgen and KLayout with its Python module, the IHP SG13G2 PDK 0.3.0 under `$PDK_ROOT`, Python 3 with gdstk, and GNU make. `signoff` is the project's sign-off: its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failure is listed in `signoff/pending`.
 
 ```
 python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` runs the Python tests and `signoff run signoff/trimlink.toml`. `make macro` runs the whole-macro testbench at the typical corner and prints the bytes it read back, and `make bench BENCH=sense` runs any one testbench at typical.
+`make test` builds the link model and the drawn array (GDS, extraction and the netlist with the links swapped back), runs the Python tests, and then `signoff run` on each configuration in `signoff/`, printing the wall time and the CPU time of each. `make macro` runs the whole-macro testbench at the typical corner, `make bench BENCH=sense` runs any one testbench at typical, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges (results in `doc/crossings.rst`).
 
 ## Pins
 
@@ -92,9 +92,9 @@ While VDDD is below about 0.9 V, vddd_monitor holds every SL, PD and RWL low, so
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, with the reason for each size beside the device |
+| cells/ | one SPICE subcircuit per block, with the reason for each size beside the device, and the Verilog-A link model |
 | benches/ | ngspice testbenches and the measurement scripts that signoff runs |
-| design/ | sizing tables from the kit's models, and the generators of the array netlist and the whole-macro testbenches |
-| signoff/ | the sign-off configuration, the locked limits and the list of open items |
-| tests/ | pytest tests of the measurement code, and the planted faults |
-| doc/ | the design review and design notes |
+| design/ | sizing tables, the array's schematic generator, layout script and link swap, the generators of the whole-macro and program-path testbenches, and the crossings configuration |
+| signoff/ | the two sign-off configurations (the macro on transistors, and the drawn array), the locked limits and the list of open items |
+| tests/ | pytest tests of the measurement and layout scripts, their inputs in tests/cases/, and the planted faults |
+| doc/ | the design review, design notes, crossings and the layout plot |
