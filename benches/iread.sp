@@ -49,7 +49,8 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 
 * At its default tolerances ngspice stalls at some read strobes with 'timestep too small'.
 * The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
-.option method=gear rshunt=1e12 abstol=1e-10
+* A read at typical and -40 C stopped at the strobe until the truncation error was tightened.
+.option method=gear trtol=1 rshunt=1e12 abstol=1e-10
 
 .tran 1n 2.5u 0 5n
 .control

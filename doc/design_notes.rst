@@ -33,6 +33,11 @@ Link model as a Verilog-A device
 Stall at the read strobe is not the link model
    With ngspice's default step control the whole-macro runs still stop 85 to 115 ns after RD rises, at the read strobe, and they do so with plain-resistor links too (schematic, hand runs at typical and 2.0 V, 2026-12-23). The integrator takes steps of 10 to 13 ns while the read timer's RC node crosses the threshold of the inverter it drives, and the next Newton solve fails at every smaller step. A tighter truncation error (gear with trtol of 1 or 3) took one read through, where trtol 3 alone with trapezoidal integration did not. The whole-macro testbenches therefore keep gear and a tight trtol, chosen per testbench. The device behind the NaN is still not found.
 
+   A saved run up to the last accepted point before one such stop (program-verify-read at typical, 307.359 ns) holds no NaN, and every node lies between -0.5 and 3.5 V. The trigger there is the strobe-width node (twidth) crossing its inverter's threshold while the eight output latches close. A reading of ngspice's source, not tested by a build, suggests why the stop cannot recover: after a failed Newton solve the step is cut, but OSDI devices (every PSP MOS and r3_cmc resistor of the kit) are evaluated from the last failed iterate rather than the last accepted point, so one solve that blows up poisons every retry. Gear with trtol=2 stopped in that read at the same time point with 5 ns and 20 ns maximum steps and with itl4=100, while trtol=1 ran through, so the whole-macro testbenches use gear with trtol=1.
+
+Cost of the whole-macro reads
+   At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run costs 16 to 27 CPU minutes at typical, and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, which ran past 10 CPU minutes at slow and sf. Both are listed in signoff/pending.
+
 Power-up transient of the whole macro
    With the whole macro in the power-up testbench, the run stopped with 'timestep too small' as VDDD passed about 0.6 V with VDD already up, at typical, with 2 us supply segments and with plain-resistor links alike. A 1e12 ohm shunt on every node took it through, which pointed at a floating node. The regulator's boost and bleed shifters had no reset, so with VDDD down their latches floated at mid-rail (ls1 at 1.4 V with the boost on) and resolved slowly as VDDD rose. v2v_reg now takes the monitor's hold (port reset) and pulls both shifters into their idle state while VDDD is down. The testbench then ran through, 0.36 uA largest link current at typical, 3.7 CPU minutes (schematic, ``signoff sim ... powerup --corner typical``). Its supplies ramp in 20 us of 0.1 us PWL segments, and the second supply follows 1 ms behind, far longer than the regulator's start-up of about 10 us, so every block has settled.
 
