@@ -120,7 +120,7 @@ The first release was read again once it simulated, by running its testbenches o
    * - P2
      - One macro run did not finish in 25 CPU minutes, a pvr run took 12, and the whole sign-off 2,428 s on 8 cores, against 150 CPU minutes in all and 10 for any run.
      - serious
-     - Fewer blows in the function pattern, ``.save`` of measured nodes only, a pvr testbench that starts with its data latches loaded, and integration settings chosen per testbench. CI prints each configuration's wall and CPU time.
+     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded. CI prints each configuration's wall and CPU time. Not met: the truncation error that keeps the reads from stopping costs about 1,400 time points a read, so a macro run takes about 30 CPU minutes and a pvr run 16 to 27, and pvr and the 2.0 V readback run only by ``make long``.
      - the sign-off run of ``.ci/run``
    * - P3
      - pvr was held to 2 minutes a run, so its runs failed on purpose.
@@ -130,8 +130,8 @@ The first release was read again once it simulated, by running its testbenches o
    * - P4
      - The loops and reg_startup testbenches loaded the regulator with PMOS mirrors into rppd made up in the testbench.
      - minor
-     - Both use dout_buffer, bl_bias and the array as the load. The start-up of bias and bl_bias is held by rows of its own.
-     - loops (loop_phase_margin), reg_startup (reg_startup, bias_startup, load_bias_startup)
+     - reg and reg_startup use the whole read path as the load, and the start-up of bias and bl_bias is held by rows of its own. Open for loops: with the real read path its boosted operating points failed at slow, so it keeps the testbench load (signoff/pending).
+     - reg (v2v_untrimmed), reg_startup (reg_startup, bias_startup, load_bias_startup), loops (loop_phase_margin)
    * - P5
      - prog fed V2V from an ideal source, and powerup simulated only the drivers with a bench V2V.
      - minor
@@ -140,10 +140,10 @@ The first release was read again once it simulated, by running its testbenches o
    * - P6
      - During a full-row read V2V fell to 1.61 to 1.66 V over the corners, and sat at 1.64 to 1.78 V at the strobe, outside 1.8 to 2.2 V.
      - serious
-     - A feed-forward of the row current into the pass gate, timed from RD behind the same RC delay as the loads.
-     - own row v2v_read_strobe at every corner, -40 and 85 C
+     - Open. A feed-forward step on the compensation node met the row at the corners tried but broke start-up, so it is not in the circuit (design notes, Read rail during a full-row read).
+     - own row v2v_read_strobe at every corner, -40 and 85 C (signoff/pending)
    * - P7
      - When a level shifter's input fell, the input NMOS pulled the released output 0.36 to 0.52 V below VSS, so a PMOS gate saw 4.0 V at fast.
      - serious
-     - Source-driven input pairs in every shifter, with a NOR pair in the drivers' shifters that releases one side only after the other side's source is low.
+     - Source-driven input pairs in every shifter, with a NOR pair that releases one side only after the other side's source is low. 3.678 V remains, from internal nodes of the row driver's series stacks (signoff/pending).
      - stress (stress_vgs, stress_vds)

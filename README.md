@@ -25,31 +25,35 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 ## Results
 
-Every figure below comes from the schematic (no layout is drawn yet), from runs made on 2026-12-23. "Clean-clone run" is the whole `signoff run signoff/trimlink.toml` that `.ci/run` made in a fresh clone of the commit "Macro run limit for CI contention; function_typical result". In that run the loops testbench at sf and one sense sample (slow, -40 C, sample 7) gave no value because their operating points failed. Both testbenches now carry a `.nodeset`, and the readback testbench a 1 ns maximum step. "Final clean-clone run" is the same run of the commit "Operating-point hints for the loops and sense testbenches; readback with a 1 ns step; stall and stress findings", which ended SIGNOFF OPEN after 2,428 s. "Earlier sign-off run" is a `signoff run` of the same day that was stopped once the regulator and read-path rows had finished. The list of open items is `signoff/pending`.
+The array is drawn (a gdstk script places the kit's devices, with each link drawn as the kit's rsil), and it passes DRC, LVS and extraction in its own configuration, `signoff/fuse_array.toml`. Every testbench that holds the array simulates the extracted netlist with each rsil swapped back to the link model, so every figure below marked "extracted array" comes from the extracted array inside a macro whose other blocks are schematics. The runs are named in the last column:
 
-| Row | Limit | Result | Conditions | Run |
-|---|---|---|---|---|
-| function_typical | 0 bits | 0 bits (all four bytes read back as 0xE7, 0x21, 0x5A, 0x90, every verify with PFb high) | typical | clean-clone run, and `signoff sim ... macro --corner typical` |
-| function | 0 bits | 0 bits at every corner | five corners | clean-clone run |
-| v2v_untrimmed | 1.8 to 2.2 V | 1.946 to 1.992 V | five corners, idle and full-row load | clean-clone run (worst 1.946 V), earlier sign-off run (range) |
-| v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 mismatch samples | clean-clone run (worst 1.19 %), earlier sign-off run (range) |
-| loop_phase_margin | 45 degrees or more | 59.9 to 113.6 degrees | five corners, five loop states | final clean-clone run (worst 59.9 degrees), earlier sign-off run (range) |
-| reg_startup | 20 us or less | 1.1 to 9.4 us | five corners | clean-clone run (worst 9.4 us), earlier sign-off run (range) |
-| read_current | 100 uA or less | 62 to 86 uA | five corners, -40 and 85 C | clean-clone run (worst 86.2 uA), earlier sign-off run (range) |
-| read_flip | 2 to 25 kohm | 6.9 to 10.6 kohm | five corners, -40 and 85 C, 10 samples | final clean-clone run (lowest 6.91 kohm, all 100 runs), earlier sign-off run (range) |
-| sense_ratio | 2 or more (stretch 3) | 3.40 to 4.64 | as read_flip | final clean-clone run |
-| access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | clean-clone run |
-| read_dropout (stretch) | 0 bits | 0 bits at four corners; at sf ngspice stopped 29 ns after the last sample point, so the run gave no value | 2.0 V | final clean-clone run |
-| pfb_weak_blow | 0.1 of VDDD or less | not measured, open | five corners, 10 samples | runs by hand at typical stopped with 'timestep too small' while loading the data latches |
-| pfb_good_blow | 0.9 of VDDD or more | not measured, open | five corners, 10 samples | as above |
-| program_current | 10 mA or more | 14.3 mA | slow, 3.13 V, 85 C | clean-clone run |
-| unselected_current | 1 uA or less | 0.021 uA | fast, 3.47 V, 85 C | clean-clone run |
-| standby_current | 20 uA or less | 14.7 uA | typical, 3.3 V | clean-clone run |
-| powerup_link_current (own) | 100 uA or less | 0.064 uA (worst of typical, slow and fast) | each supply first | clean-clone run |
-| stress_vgs, stress_vds (own) | 3.6 V or less | 4.0 V, unmet | fast, 3.6 V read and 3.47 V program | clean-clone run |
-| stress_short_devices (own) | 0 | 0 | as above | clean-clone run |
+- "CI run" is the `.ci/run` started in a fresh clone of commit "Open items after the corner runs of the read rail" on 2026-12-23, read while it was still running. Its macro runs were still running at 26 CPU minutes each under the default 30-minute run limit, so they are expected to time out there. The next commit gives macro a 60-minute limit and tightens the read-current testbench's truncation error, and it was not run through CI.
+- "sim" is a `signoff sim signoff/trimlink.toml BENCH` run of the same day, with the corner given.
+- "hand" is a run of a generated deck outside signoff, named in the design notes.
 
-The error model, the program-and-verify sequencer with its flow, and the drawn array come in later releases, so their rows are open.
+| Row | Limit | Result | Conditions | From | Run |
+|---|---|---|---|---|---|
+| array_program_current | 10 mA or more | 13.84 mA | slow, 3.13 V, 85 C | extracted array alone, with its rsil links | CI run (fuse_array ended SIGNOFF PASS) |
+| function_typical, function | 0 bits | not measured yet: one run costs about 30 CPU minutes | five corners | extracted array | CI run |
+| v2v_untrimmed | 1.8 to 2.2 V | 1.943 to 1.992 V | five corners, idle and full-row read | extracted array | CI run |
+| v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 samples | schematic | CI run |
+| loop_phase_margin | 45 degrees or more | 59.9 degrees worst (fast) | five corners, five loop states | schematic, testbench load | CI run |
+| reg_startup | 20 us or less | 0.37 to 8.06 us | five corners | extracted array | CI run |
+| bias_startup, load_bias_startup (own) | 20 us or less | 0.86 to 1.50 us, 1.07 to 10.0 us | five corners | extracted array | CI run |
+| read_current | 100 uA or less | 62.7 to 88.7 uA; the typical, -40 C run stopped at the strobe, and with trtol=1 it gave 78.9 uA | five corners, -40 and 85 C | extracted array | CI run; typical -40 C rerun with trtol=1 by sim |
+| read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 8.56 kohm, 3.93 at typical | typical | extracted array | sim, `--samples 0` |
+| access_time | 200 ns or less | 110.5 ns, V2V at the strobe 1.818 V | slow, 2.3 V, 85 C | extracted array | sim |
+| v2v_read_strobe (own) | 1.8 to 2.2 V | 1.52 V at slow, -40 C; 1.65 to 1.74 V elsewhere; unmet | five corners, -40 and 85 C | extracted array | sim |
+| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 5e-8 and 1.0 at typical, 2 samples; other corners not run | typical | extracted array | sim by `make long BENCH=pvr` |
+| read_dropout (stretch) | 0 bits | 0 bits at typical and fast; slow and sf stopped after 10 CPU minutes | 2.0 V | extracted array | sim |
+| program_current | 10 mA or more | 14.34 mA | slow, 3.13 V, 85 C | schematic array | sim |
+| unselected_current | 1 uA or less | 0.011 uA | 3.47 V, 85 C, slow process | schematic array | sim |
+| standby_current | 20 uA or less | 14.68 uA | typical, 3.3 V | extracted array | sim |
+| powerup_link_current (own) | 100 uA or less | 0.36 uA | typical | extracted array | sim |
+| stress_vgs, stress_vds (own) | 3.6 V or less | 3.678 V, 3.687 V, unmet | fast | extracted array | sim |
+| link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.079 t_blow at 1.1 i_blow, r_blown within 0.08 %, r_intact 75 ohm | five corners | link model alone | sim |
+
+The sign-off does not meet its run budget. A whole-macro read costs about 1,400 time points at about 50 ms each with the truncation error that keeps ngspice from stopping at the read strobe, so one macro run costs about 30 CPU minutes and one program-verify-read run 16 to 27. The program-verify-read and 2.0 V readback testbenches therefore run only by `make long`, and their rows stay open. The design notes give the cost of each long run. The open items are listed in `signoff/pending`, and the error model, the sequencer and its flow come in the next release.
 
 ## Set-up
 
