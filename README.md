@@ -27,7 +27,7 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 The array is drawn (a gdstk script places the kit's devices, with each link drawn as the kit's rsil), and it passes DRC, LVS and extraction in its own configuration, `signoff/fuse_array.toml`. Every testbench that holds the array simulates the extracted netlist with each rsil swapped back to the link model, so every figure below marked "extracted array" comes from the extracted array inside a macro whose other blocks are schematics. The runs are named in the last column:
 
-- "CI run" is the `.ci/run` started in a fresh clone of commit "Open items after the corner runs of the read rail" on 2026-12-23, read while it was still running. Its macro runs were still running at 26 CPU minutes each under the default 30-minute run limit, so they are expected to time out there. The next commit gives macro a 60-minute limit and tightens the read-current testbench's truncation error, and it was not run through CI.
+- "CI run" is the `.ci/run` made in a fresh clone of commit "Open items after the corner runs of the read rail" on 2026-12-23. The fuse_array configuration ended SIGNOFF PASS in 28 s. The trimlink configuration ended SIGNOFF FAIL after 3,603 s wall time and 23,878 s of CPU time: the macro runs hit the default 30-minute run limit, one read-current run stopped at the strobe, and the link-model rows lacked the reason for having no supply. Later commits give macro a 60-minute limit, tighten the read-current testbench's truncation error and add those reasons, and they were not run through CI.
 - "sim" is a `signoff sim signoff/trimlink.toml BENCH` run of the same day, with the corner given.
 - "hand" is a run of a generated deck outside signoff, named in the design notes.
 
