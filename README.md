@@ -44,7 +44,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 8.56 kohm, 3.93 at typical | typical | extracted array | sim, `--samples 0` |
 | access_time | 200 ns or less | 110.5 ns, V2V at the strobe 1.818 V | slow, 2.3 V, 85 C | extracted array | sim |
 | v2v_read_strobe (own) | 1.8 to 2.2 V | 1.52 V at slow, -40 C; 1.65 to 1.74 V elsewhere; unmet | five corners, -40 and 85 C | extracted array | sim |
-| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 5e-8 and 1.0 at typical, 2 samples; other corners not run | typical | extracted array | sim by `make long BENCH=pvr` |
+| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 5e-8 and 1.0 at typical, 2 samples; other corners not run | typical | extracted array | sim, `--samples 2` |
 | read_dropout (stretch) | 0 bits | 0 bits at typical and fast; slow and sf stopped after 10 CPU minutes | 2.0 V | extracted array | sim |
 | program_current | 10 mA or more | 14.34 mA | slow, 3.13 V, 85 C | schematic array | sim |
 | unselected_current | 1 uA or less | 0.011 uA | 3.47 V, 85 C, slow process | schematic array | sim |
