@@ -64,15 +64,16 @@ tables:
 long: generated
 	signoff sim design/long.toml $(BENCH) --corner typical
 
-# Each block's shortest testbench once at every crossing of the specification's ranges
+# Each block's shortest testbench once at every crossing of the specification's ranges, with
+# two mismatch samples where a row takes samples
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ff_passives_wcs,ss_passives_bcs
-CROSSING_BENCHES := efuse reg loops startup iread sense access prog idle
+CROSSING_BENCHES := efuse reg loops reg_startup iread sense access prog idle
 JOBS ?= 4
 
 crossings: generated
 	rm -rf build/crossings
 	for bench in $(CROSSING_BENCHES); do \
-	    signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 1 \
+	    signoff sim design/crossings.toml $$bench --corner $(CROSSINGS) --samples 2 \
 	        --out build/crossings/$$bench -j $(JOBS) | tee build/crossings.$$bench.log; \
 	done
 	$(PYTHON) design/crossings_table.py build/crossings --output doc/crossings.rst \

@@ -1,4 +1,4 @@
-* v2v_reg: 2.0 V read rail, OTA and hv PMOS pass device with a 2-bit trim, read boost and bleed
+* v2v_reg: 2.0 V read rail, OTA and hv PMOS pass device with a 2-bit trim, read boost, droop kick and bleed
 .subckt v2v_reg vref v2v trim0 trim1 rden ib vddd vdd vss reset
 
 * error amplifier
@@ -74,6 +74,49 @@ xmdq det pr vdd vdd sg13_hv_pmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmdd det fb vss vss sg13_hv_nmos w=1u l=20u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmsu1 zb det su vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u
 xmsu2 su ib vss vss sg13_hv_nmos w=40u l=4u ng=4 as=12p ad=12p ps=81u pd=81u
+
+* droop kick
+* During a read, a comparator pulls Cz down with about 120 uA while V2V sits more than
+* about 60 mV low. The boosted loop alone needs 300 ns to move Cz the 0.6 to 0.8 V of a
+* full-row load. The kick stops as V2V comes back, so a lighter load (a blown row, a
+* program-verify read) gets a shorter one and is not over-driven.
+
+* sense divider
+* C1 = C2 copy V2V / 2 at once, since fb lags V2V by about 10 ns. The 54 kohm ties the DC
+* level to fb. kvref gets the same load, so the tail edge at the start of a read couples
+* equally into both inputs.
+xcks1 v2v ksense cap_cmim w=16.3u l=16.3u
+xcks2 ksense vss cap_cmim w=16.3u l=16.3u
+xrks fb ksense vss rhigh w=0.5u l=20u b=0
+xckr kvref vss cap_cmim w=23u l=23u
+xrkr vref kvref vss rhigh w=0.5u l=20u b=0
+
+* comparator bias
+* 0.25 uA always, so ktail sits near its level, and 10 uA more while rden is high
+xmkr0 kref ib vss vss sg13_hv_nmos w=2u l=4u as=0.6p ad=0.6p ps=4.6u pd=4.6u
+xmkr kref ib kon vss sg13_hv_nmos w=80u l=4u ng=8 as=24p ad=24p ps=161u pd=161u
+xmkon kon rden vss vss sg13_lv_nmos w=4u l=0.13u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmkd kref kref vdd vdd sg13_hv_pmos w=10u l=1u ng=2 as=3p ad=3p ps=21u pd=21u
+* 30 uA tail slews the kick node in a few ns
+xmkt ktail kref vdd vdd sg13_hv_pmos w=30u l=1u ng=3 as=9p ad=9p ps=61u pd=61u
+
+* comparator
+* Wide pair for weak inversion, so the trip stays near 30 mV at ksense over the corners.
+* The 2:1 mirror trips it when the ksense side carries two thirds of the tail.
+xmka kick ksense ktail ktail sg13_hv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
+xmkb kmir kvref ktail ktail sg13_hv_pmos w=40u l=1u ng=4 as=12p ad=12p ps=81u pd=81u
+xmkc kmir kmir vss vss sg13_hv_nmos w=4u l=1u as=1.2p ad=1.2p ps=8.6u pd=8.6u
+xmks kick kmir vss vss sg13_hv_nmos w=8u l=1u as=2.4p ad=2.4p ps=16.6u pd=16.6u
+
+* kick
+* The 6 kohm source resistor sets the current from the kick swing, about 120 uA at slow
+* and typical. A mirror from ib gave half of that at slow, where the swing is largest.
+* Drain on zb, so drawn at the rated 0.6 um.
+xmko zb kick ksrc vss sg13_hv_nmos w=20u l=0.6u ng=2 as=6p ad=6p ps=41u pd=41u
+xrko ksrc kgnd vss rppd w=1u l=23u b=0
+* The kick is cut outside a read, because at power-up the comparator trips on the low rail
+* and the idle OTA then needs tens of microseconds to bring Cz back. Wide for under 200 ohm.
+xmkg kgnd rden vss vss sg13_lv_nmos w=20u l=0.13u ng=2 as=6p ad=6p ps=41u pd=41u
 
 * boost drive
 xmbn1 boostb ls2 vss vss sg13_hv_nmos w=2u l=0.6u as=0.6p ad=0.6p ps=4.6u pd=4.6u

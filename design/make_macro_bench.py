@@ -175,6 +175,12 @@ rrstb rstb_src rstb 1k
 # or a 5 ns maximum step alike. A read costs about a quarter more time points at 1 than at 2.
 OPTIONS = ".option method=gear trtol=1"
 
+# The macro testbench stops with 'timestep too small' under every setting tried, trtol=1 and
+# a 1 ns maximum step included, where a slow RC node (the read timer, or the regulator's hold
+# node that ends the boost) crosses a gate's threshold. KLU and reltol 1e-3 take it as far as
+# the other settings at a fifth of their cost, so its runs end within minutes.
+MACRO_OPTIONS = ".option method=gear reltol=1e-3 klu"
+
 
 def loads():
     lines = []
@@ -226,7 +232,7 @@ def macro_deck():
               f"{read_start * 1e9 - 200:.3f}n {{vdd}})\nrvdd vdd_src vdd 1")
     return deck("trimlink whole-macro testbench: program a pattern at vprog, verify each byte, read back at vdd",
                 ["* The links blow to 100 kohm, a good blow that passes program-verify-read."],
-                "r_blown=100k", OPTIONS, supply, waves, tran(end) + "\n" + save("vddd", "pfb", *DOUT),
+                "r_blown=100k", MACRO_OPTIONS, supply, waves, tran(end) + "\n" + save("vddd", "pfb", *DOUT),
                 ["run", measurements(samples)])
 
 

@@ -35,8 +35,17 @@ Stall at the read strobe is not the link model
 
    A saved run up to the last accepted point before one such stop (program-verify-read at typical, 307.359 ns) holds no NaN, and every node lies between -0.5 and 3.5 V. The trigger there is the strobe-width node (twidth) crossing its inverter's threshold while the eight output latches close. A reading of ngspice's source, not tested by a build, suggests why the stop cannot recover: after a failed Newton solve the step is cut, but OSDI devices (every PSP MOS and r3_cmc resistor of the kit) are evaluated from the last failed iterate rather than the last accepted point, so one solve that blows up poisons every retry. Gear with trtol=2 stopped in that read at the same time point with 5 ns and 20 ns maximum steps and with itl4=100, while trtol=1 ran through, so the whole-macro testbenches use gear with trtol=1.
 
+Overflow in the link model
+   The link model's smooth steps were tanh of arguments that scale with the link current squared and with the count node. A Newton iterate that overshoots to tens of volts sent the argument past 350, where exp() overflows and tanh returns NaN, and the NaN stays in every retry. Each argument is now clamped to plus or minus 40, where tanh is already 1 to double precision, so the model's values and derivatives are unchanged inside that range. It did not remove every stall, because other kit devices still return NaN on a large enough overshoot.
+
+Runt strobe at the end of a read
+   A saved whole-macro run at typical (schematic, scratch folder, 2026-12-24) showed a second strobe pulse of about 1 ns as RD fell. pcg empties the strobe-width capacitor before the delay capacitor, so endb rises while late is still high, and the output latches reopen while the bit lines are being reset. They captured the right bit in that run, but the race is real. Making the strobe an AND3 of late, endb and read removes it, since read falls before pcg rises, but with that change the idle testbench's operating point failed every ngspice fallback with NaN at typical, where the committed control block gives 15.74 uA. The fix is therefore not in the circuit, and the race is listed in signoff/pending.
+
 Cost of the whole-macro reads
    At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run costs 16 to 27 CPU minutes at typical, and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, which ran past 10 CPU minutes at slow and sf. Both are listed in signoff/pending.
+
+Where a macro run spends its time
+   ngspice's resource report of the macro testbench to its first verify (5.6 us, typical, schematic runs in a scratch folder, 2026-12-24) shows why it is slow. With the committed settings (gear, trtol=1, reltol 1e-4, the Sparse solver) it took 10,880 time points and 1,326 s, and 780 s of that was matrix factoring, not device evaluation: the circuit has 9,859 equations, most of them internal nodes of the kit's MOS and resistor models. KLU cut the factor time from 150 s to 9 s in the same run. reltol 1e-3 with the default trtol took 2,241 time points (4.5 Newton iterations each) and 152 s with KLU, a ninth of the committed cost. Every one of these settings still stopped with 'timestep too small' somewhere in the macro run, and so did trtol of 1 or 3 with KLU, backward Euler, trapezoidal integration, a node shunt, looser vntol and abstol, gmin of 1e-10, ideal supplies, plain capacitors for the MIM capacitors, plain resistors for the poly resistors, breakpoints every 0.5 ns around each strobe, and a 1 ns maximum step. Each stop sits where a slow RC node crosses a gate's threshold while the integrator takes steps of 8 to 20 ns: the read timer's tdelay at the strobe, and the regulator's hold node where the bleed and then the boost end, about 1.5 and 2.4 us after a read. The Newton solve that follows has to switch a chain of gates at once, an iterate overshoots, some kit device returns NaN, and the NaN stays in every retry. The macro testbench now uses gear, reltol 1e-3 and KLU, which reach the same places at a fifth of the cost, and the function rows stay open.
 
 Power-up transient of the whole macro
    With the whole macro in the power-up testbench, the run stopped with 'timestep too small' as VDDD passed about 0.6 V with VDD already up, at typical, with 2 us supply segments and with plain-resistor links alike. A 1e12 ohm shunt on every node took it through, which pointed at a floating node. The regulator's boost and bleed shifters had no reset, so with VDDD down their latches floated at mid-rail (ls1 at 1.4 V with the boost on) and resolved slowly as VDDD rose. v2v_reg now takes the monitor's hold (port reset) and pulls both shifters into their idle state while VDDD is down. The testbench then ran through, 0.36 uA largest link current at typical, 3.7 CPU minutes (schematic, ``signoff sim ... powerup --corner typical``). Its supplies ramp in 20 us of 0.1 us PWL segments, and the second supply follows 1 ms behind, far longer than the regulator's start-up of about 10 us, so every block has settled.
@@ -75,7 +84,7 @@ Boosted operating point
    Every boosted operating point failed while a capacitor sat behind an open switch and floated at DC. It was removed, leaving one 8.5 pF capacitor.
 
 Read rail during a full-row read
-   With the real read path as the load (the reg testbench now runs the whole macro through one read of a blank row), V2V falls to 1.64 V at typical and sits at 1.72 V at the strobe, against 1.8 V (schematic, ``signoff sim ... reg --corner typical``). The pass gate must move about 0.6 V, and the compensation node follows through Rz with a 300 ns tail, so the droop is set by the loop's mid-band gain, not by how early the boost starts. Starting the boost 20 ns before the loads alone did not help. A feed-forward step on Cz, made by a VDDD inverter driving 8.5 pF when the row current arrives, brought the strobe level to 1.88 to 1.97 V over the corners tried. Its capacitor returned to a VDDD node, though, so Cz followed only half of the VDD ramp at power-up, and V2V followed VDD to 3.29 V and took 28 us to settle. The kick must be referred to VDD with a swing that does not follow VDD, and it over-drives a row of blown links or a program-verify read, whose load is smaller. It is not in the circuit, and the row stays open.
+   With the real read path as the load (the reg testbench runs the whole macro through one read of a blank row), V2V sat at 1.52 to 1.74 V at the strobe. The pass gate must move 0.6 to 0.8 V, and the boosted OTA can move Cz only through Rz, which takes about 300 ns. Starting the boost 20 ns earlier did not help. A feed-forward step on Cz from a VDDD inverter met the row, but its capacitor returned to a VDDD node, so at power-up V2V followed VDD to 3.29 V and took 28 us to settle. A comparator now pulls Cz down with about 120 uA during a read while V2V is more than about 60 mV low, and releases it as V2V recovers, so the loop still sets the final gate level and a blown row or a program-verify read gets only a short kick. It reads V2V through its own capacitive divider, because fb lags V2V by about 10 ns, and its current is set by a source resistor, because a mirror of ib gave half the current at slow. The kick is enabled only while rden is high, because at power-up the comparator tripped on the low rail and V2V did not settle. V2V at the strobe is now 1.87 to 2.06 V over typical, slow and fast at -40 C and 85 C (schematic, ``signoff sim signoff/trimlink.toml reg``, 6.5 to 15.4 CPU minutes a corner), and the comparator adds 1.06 uA of standby current.
 
 Loops testbench with the real read path
    A loops testbench with bl_bias, dout_buffer, the row driver and the array as the regulator's load found its idle and boosted operating points only through ngspice's transient fallback at typical and fast, and at slow the boosted full-load state failed every fallback, with a node shunt too. The testbench keeps its transistor equivalent of the load for now.
@@ -115,6 +124,9 @@ Level-shifter undershoot
 
 Level-shifter overshoot
    With the sources driven by an inverter and a buffer, the same pd_driver testbench showed the high output node 0.1 V above VDD (3.697 V at fast). The inverter releases the low side first, and the source of its input NMOS rises by VDDD within a few hundred picoseconds and lifts the low node with it, which couples into the high node through the cross-coupled PMOS before the other side has started to fall. A pair of NOR gates now drives the two sources, so that one side is released only after the other side's source is low. The overshoot fell to 3.615 V and the undershoot to -0.016 V. What remains is the feedthrough of the standard cells' own edges, and the stress rows still see it (see signoff/pending).
+
+Series stacks of the SL drivers
+   With the shifters fixed, the stress testbench still saw 3.69 V during programming at 3.47 V, on nodes inside the row driver's series stacks. A stack that is off leaves its inner node floating, and the last device to turn off leaves its channel charge there, so slpm and slpn sat 0.2 V below VSS in the unselected rows and slnu 0.23 V above VDD in the selected one. A version with a keeper on slpm, the slnd pull-up reordered so that slnu follows slnd down, a stiffer slpbb inverter and a keeper on slnd brought the row driver's worst device to 3.605 V and the stress rows to 3.619 V at fast (schematic, ``signoff sim signoff/trimlink.toml stress --corner fast``, about 7 CPU minutes), where the regulator's boost shifter and pd_driver then set the figure. It also broke the first program-verify read of the macro testbench at typical. The first strobe latched the right byte, but the output latch fell back to 0 as the strobe ended, so PFb stayed low, while the committed row driver passed the same read. The cause was not found in the time, so the committed row driver stays and the stress rows stay open.
 
 Rated gate lengths
    The stress testbench found twelve devices with more than 3.3 V across the gate at less than the rated length. Each read NMOS (MN2) of a programmed row sees VDD on its source with its gate at 0 V, and the regulator's boost and bleed level shifters see VDD on their drains. Both are now drawn at 0.6 um.

@@ -120,7 +120,7 @@ The first release was read again once it simulated, by running its testbenches o
    * - P2
      - One macro run did not finish in 25 CPU minutes, a pvr run took 12, and the whole sign-off 2,428 s on 8 cores, against 150 CPU minutes in all and 10 for any run.
      - serious
-     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded. CI prints each configuration's wall and CPU time. Not met: the truncation error that keeps the reads from stopping costs about 1,400 time points a read, so a macro run takes about 30 CPU minutes and a pvr run 16 to 27, and pvr and the 2.0 V readback run only by ``make long``.
+     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded. CI prints each configuration's wall and CPU time. The macro testbench runs with KLU and reltol 1e-3, a fifth of its former cost. Not met: no ngspice setting tried takes the macro run to its end without 'timestep too small', so the function rows are open, and pvr and the 2.0 V readback run only by ``make long`` (design notes, Where a macro run spends its time).
      - the sign-off run of ``.ci/run``
    * - P3
      - pvr was held to 2 minutes a run, so its runs failed on purpose.
@@ -140,10 +140,20 @@ The first release was read again once it simulated, by running its testbenches o
    * - P6
      - During a full-row read V2V fell to 1.61 to 1.66 V over the corners, and sat at 1.64 to 1.78 V at the strobe, outside 1.8 to 2.2 V.
      - serious
-     - Open. A feed-forward step on the compensation node met the row at the corners tried but broke start-up, so it is not in the circuit (design notes, Read rail during a full-row read).
-     - own row v2v_read_strobe at every corner, -40 and 85 C (signoff/pending)
+     - A comparator in v2v_reg pulls the compensation node down while V2V sits more than about 60 mV low during a read, and lets go as it recovers. V2V at the strobe is 1.85 to 2.06 V over the five corners at -40 and 85 C (design notes, Read rail during a full-row read).
+     - own row v2v_read_strobe at every corner, -40 and 85 C
    * - P7
      - When a level shifter's input fell, the input NMOS pulled the released output 0.36 to 0.52 V below VSS, so a PMOS gate saw 4.0 V at fast.
      - serious
      - Source-driven input pairs in every shifter, with a NOR pair that releases one side only after the other side's source is low. 3.678 V remains, from internal nodes of the row driver's series stacks (signoff/pending).
      - stress (stress_vgs, stress_vds)
+   * - P8
+     - The link model's tanh steps overflowed to NaN when a Newton iterate overshot, and the NaN stayed in every retry.
+     - minor
+     - Each tanh argument is clamped to plus or minus 40 (design notes, Overflow in the link model).
+     - efuse (link rows)
+   * - P9
+     - A strobe pulse of about 1 ns reopens the output latches as RD falls.
+     - minor
+     - Open. Gating the strobe with read removes it but made the idle testbench's operating point fail, so it is listed in signoff/pending.
+     - none yet
