@@ -52,10 +52,11 @@ def test_decks_save_what_they_measure(maker):
 
 @pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.pvr_deck, bench.access_deck,
                                    bench.stress_deck])
-def test_decks_share_step_control(maker):
+def test_decks_use_their_step_control(maker):
     text = maker()
+    expected = bench.MACRO_OPTIONS if maker is bench.macro_deck else ".option method=gear trtol=1"
     assert not re.search(r"rshunt|abstol", text)
-    assert re.findall(r"^\.option .*", text, re.M) == [".option method=gear trtol=1"]
+    assert re.findall(r"^\.option .*", text, re.M) == [expected]
     trans = re.findall(r"^\.?tran (\S+) (\S+) 0 (\S+)$", text, re.M)
     assert trans and all(tmax == "20n" for _, _, tmax in trans)
 
