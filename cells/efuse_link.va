@@ -23,11 +23,19 @@ module efuse_link(a, b);
     // scale of the timer node's equation, so its currents sit far above abstol
     parameter real timer_scale = 1m from (0:inf);
 
-    // Each tanh argument is clamped to +-40, where tanh is 1 to double precision. A Newton
-    // step that overshoots to tens of volts otherwise sends exp() to infinity and tanh to NaN,
-    // and the NaN stays in the solution, so the step is cut until 'timestep too small'.
     real g_blown, g_extra, opened, current, over, latch, run, top, leak;
-    real x_open, x_over, x_latch, x_top;
+
+    // smooth step from 0 to 1
+    // The argument is clamped to +-40, where tanh is 1 to double precision. A Newton step that
+    // overshoots to tens of volts otherwise sends exp() to infinity and tanh to NaN, and the
+    // NaN stays in the solution, so the step is cut until 'timestep too small'.
+    analog function real smooth_step;
+        input x;
+        real x;
+        begin
+            smooth_step = 0.5 * (1 + tanh(min(max(x, -40), 40)));
+        end
+    endfunction
 
     analog begin
         g_blown = 1 / r_blown;
@@ -36,26 +44,21 @@ module efuse_link(a, b);
         // Smooth steps of bounded argument, so every derivative is exact and finite.
         if (blown)
             opened = 1;
-        else begin
-            x_open = (V(count) - 1.0) / (2 * timer_width);
-            opened = 0.5 * (1 + tanh(min(max(x_open, -40), 40)));
-        end
+        else
+            opened = smooth_step((V(count) - 1.0) / (2 * timer_width));
 
         I(a, b) <+ V(a, b) * g_extra * (1 - opened);
 
         // The timer counts the present link current, so a blown link with the program
         // voltage across it does not count on. Its square keeps the step smooth at zero.
         current = V(a, b) * (g_blown + g_extra * (1 - opened));
-        x_over = (current * current - blow_current * blow_current)
-                 / (2 * current_width * blow_current * blow_current);
-        over = 0.5 * (1 + tanh(min(max(x_over, -40), 40)));
+        over = smooth_step((current * current - blow_current * blow_current)
+                           / (2 * current_width * blow_current * blow_current));
 
         // Past 0.97 the timer runs on by itself, because the current falls as the link opens.
-        x_latch = (V(count) - 0.97) / timer_width;
-        latch = 0.5 * (1 + tanh(min(max(x_latch, -40), 40)));
+        latch = smooth_step((V(count) - 0.97) / timer_width);
         run = 1 - (1 - over) * (1 - latch);
-        x_top = (V(count) - 1.1) / timer_width;
-        top = 0.5 * (1 - tanh(min(max(x_top, -40), 40)));
+        top = smooth_step((1.1 - V(count)) / timer_width);
 
         // A leak of a thousandth of the count rate holds a blown count just below its top.
         leak = 1e-3 * V(count);

@@ -54,7 +54,8 @@ def test_decks_save_what_they_measure(maker):
                                    bench.stress_deck])
 def test_decks_use_their_step_control(maker):
     text = maker()
-    expected = bench.MACRO_OPTIONS if maker is bench.macro_deck else ".option method=gear trtol=1"
+    expected = (".option method=gear reltol=1e-3 klu" if maker is bench.macro_deck
+                else ".option method=gear trtol=1")
     assert not re.search(r"rshunt|abstol", text)
     assert re.findall(r"^\.option .*", text, re.M) == [expected]
     trans = re.findall(r"^\.?tran (\S+) (\S+) 0 (\S+)$", text, re.M)
