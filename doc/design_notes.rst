@@ -44,6 +44,9 @@ Runt strobe at the end of a read
 Cost of the whole-macro reads
    At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run costs 16 to 27 CPU minutes at typical, and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, which ran past 10 CPU minutes at slow and sf. Both are listed in signoff/pending.
 
+Crossings target
+   ``make crossings`` named a testbench ``startup`` that does not exist (it is ``reg_startup``) and asked for one mismatch sample, which ``signoff sim`` refuses (it takes none, or two or more). It now names reg_startup and takes two samples. The target has still not been run.
+
 Where a macro run spends its time
    ngspice's resource report of the macro testbench to its first verify (5.6 us, typical, schematic runs in a scratch folder, 2026-12-24) shows why it is slow. With the committed settings (gear, trtol=1, reltol 1e-4, the Sparse solver) it took 10,880 time points and 1,326 s, and 780 s of that was matrix factoring, not device evaluation: the circuit has 9,859 equations, most of them internal nodes of the kit's MOS and resistor models. KLU cut the factor time from 150 s to 9 s in the same run. reltol 1e-3 with the default trtol took 2,241 time points (4.5 Newton iterations each) and 152 s with KLU, a ninth of the committed cost. Every one of these settings still stopped with 'timestep too small' somewhere in the macro run, and so did trtol of 1 or 3 with KLU, backward Euler, trapezoidal integration, a node shunt, looser vntol and abstol, gmin of 1e-10, ideal supplies, plain capacitors for the MIM capacitors, plain resistors for the poly resistors, breakpoints every 0.5 ns around each strobe, and a 1 ns maximum step. Each stop sits where a slow RC node crosses a gate's threshold while the integrator takes steps of 8 to 20 ns: the read timer's tdelay at the strobe, and the regulator's hold node where the bleed and then the boost end, about 1.5 and 2.4 us after a read. The Newton solve that follows has to switch a chain of gates at once, an iterate overshoots, some kit device returns NaN, and the NaN stays in every retry. The macro testbench now uses gear, reltol 1e-3 and KLU, which reach the same places at a fifth of the cost, and the function rows stay open.
 
@@ -84,7 +87,7 @@ Boosted operating point
    Every boosted operating point failed while a capacitor sat behind an open switch and floated at DC. It was removed, leaving one 8.5 pF capacitor.
 
 Read rail during a full-row read
-   With the real read path as the load (the reg testbench runs the whole macro through one read of a blank row), V2V sat at 1.52 to 1.74 V at the strobe. The pass gate must move 0.6 to 0.8 V, and the boosted OTA can move Cz only through Rz, which takes about 300 ns. Starting the boost 20 ns earlier did not help. A feed-forward step on Cz from a VDDD inverter met the row, but its capacitor returned to a VDDD node, so at power-up V2V followed VDD to 3.29 V and took 28 us to settle. A comparator now pulls Cz down with about 120 uA during a read while V2V is more than about 60 mV low, and releases it as V2V recovers, so the loop still sets the final gate level and a blown row or a program-verify read gets only a short kick. It reads V2V through its own capacitive divider, because fb lags V2V by about 10 ns, and its current is set by a source resistor, because a mirror of ib gave half the current at slow. The kick is enabled only while rden is high, because at power-up the comparator tripped on the low rail and V2V did not settle. V2V at the strobe is now 1.87 to 2.06 V over typical, slow and fast at -40 C and 85 C (schematic, ``signoff sim signoff/trimlink.toml reg``, 6.5 to 15.4 CPU minutes a corner), and the comparator adds 1.06 uA of standby current.
+   With the real read path as the load (the reg testbench runs the whole macro through one read of a blank row), V2V sat at 1.52 to 1.74 V at the strobe. The pass gate must move 0.6 to 0.8 V, and the boosted OTA can move Cz only through Rz, which takes about 300 ns. Starting the boost 20 ns earlier did not help. A feed-forward step on Cz from a VDDD inverter met the row, but its capacitor returned to a VDDD node, so at power-up V2V followed VDD to 3.29 V and took 28 us to settle. A comparator now pulls Cz down with about 120 uA during a read while V2V is more than about 60 mV low, and releases it as V2V recovers, so the loop still sets the final gate level and a blown row or a program-verify read gets only a short kick. It reads V2V through its own capacitive divider, because fb lags V2V by about 10 ns, and its current is set by a source resistor, because a mirror of ib gave half the current at slow. The kick is enabled only while rden is high, because at power-up the comparator tripped on the low rail and V2V did not settle. V2V at the strobe is now 1.855 to 2.059 V over the five corners at -40 C and 85 C, and standby current is 15.74 uA, 1.06 uA more than before (extracted array in the macro, clean-clone CI run of commit c1ea27c, 2026-12-24). One reg run costs 6.5 to 15.4 CPU minutes.
 
 Loops testbench with the real read path
    A loops testbench with bl_bias, dout_buffer, the row driver and the array as the regulator's load found its idle and boosted operating points only through ngspice's transient fallback at typical and fast, and at slow the boosted full-load state failed every fallback, with a node shunt too. The testbench keeps its transistor equivalent of the load for now.
