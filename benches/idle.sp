@@ -51,6 +51,7 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 
 * A failed operating point would leave latches undecided, so the figure comes from a transient.
 .tran 20n 30u 0 200n
+.save i(vvdd) i(vvddd)
 .control
 run
 meas tran i_vdd avg i(vvdd) from=20u to=30u

@@ -53,6 +53,7 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 .option method=gear trtol=1 rshunt=1e12 abstol=1e-10
 
 .tran 1n 2.5u 0 5n
+.save v(xdut.xarray.sl_0) v(xdut.xarray.n_0_0) v(xdut.xarray.n_0_1) v(xdut.xarray.n_0_2) v(xdut.xarray.n_0_3) v(xdut.xarray.n_0_4) v(xdut.xarray.n_0_5) v(xdut.xarray.n_0_6) v(xdut.xarray.n_0_7)
 .control
 run
 let i_link_ua = vecmax(abs(v(xdut.xarray.n_0_0) - v(xdut.xarray.sl_0))) / 50 * 1e6

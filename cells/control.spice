@@ -84,9 +84,11 @@ xlate2 late lateb vddd vss sg13g2_inv_1
 
 * read timer, strobe width
 * 33 kohm x 0.38 pF: 10 ns wide at typical, 12 ns at ss
+* Emptied by lateb rather than pcg, so endb can only rise once late has fallen. With pcg
+* this capacitor emptied first as RD fell and the latches reopened for about 1 ns.
 xrwidth late twidth vss rppd w=0.5u l=10u b=5
 xcwidth twidth vss cap_cmim w=16u l=16u
-xmwidth twidth pcg vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
+xmwidth twidth lateb vss vss sg13_lv_nmos w=1u l=0.13u as=0.34p ad=0.34p ps=2.68u pd=2.68u
 xend1 endb twidth vddd vss sg13g2_inv_1
 xstrobe strobe late endb vddd vss sg13g2_and2_2
 

@@ -301,12 +301,14 @@ def access_deck():
     waves = Waves()
     t = START
     starts = []
+    ends = []
     for row in (1, 0):
         waves.address(t, row, 0)
         waves.set("rd", t + SETUP, 1)
         starts.append(t + SETUP)
         t += SETUP + READ_WIDTH
         waves.set("rd", t, 0)
+        ends.append(t)
         t += READ_GAP
     second = starts[1]
     settled = second + READ_WIDTH - 2e-9
@@ -318,6 +320,14 @@ def access_deck():
         "print v2v_strobe_v v2v_settled_v v2v_strobe_error_pct",
     ]
     lines.append(f"meas tran t_rd when v(rd)=0.5*vddd_level rise=2")
+
+    # strobe left low while pcg resets the timer
+    for read, end in enumerate(ends):
+        lines.append(f"meas tran strobe_tail{read} max v(xdut.xcontrol.strobe)"
+                     f" from={end * 1e9 + 0.5:.3f}n to={end * 1e9 + 20:.3f}n")
+        lines.append(f"let strobe_after_read_v = strobe_tail{read}")
+        lines.append("print strobe_after_read_v")
+
     # A bit that ends on the wrong level counts as a read that never completed.
     for column in range(8):
         edge, wrong = ("rise", "lt") if column % 2 == 0 else ("fall", "gt")

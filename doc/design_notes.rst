@@ -24,31 +24,29 @@ Operating point of the whole macro
 Whole-macro transient at the read strobe
    The readback and macro testbenches stopped with 'timestep too small' near a read strobe, 80 to 100 ns after RD rose, although the reads themselves were right (the DOUT latches held 0xE7 for a row preset to 0xE7). The control logic alone reproduced the stall once its VDDD came through the testbench's 1 ohm with nothing behind it, and 100 pF of the chip's supply grid on each supply cured that case. In the whole macro, several stiff nodes remained, each a fraction of an ohm to a few ohms of wire estimate in series with a few femtofarads. Removing all of them at once let a readback of four bytes run at default tolerances in 2 minutes, while removing any one group did not. The array no longer carries its series SL and ground-rail estimates (its cell source rail is now the port vssa, so the program testbench still puts 0.2 ohm of rail between the cells and the SL drivers' ground, where the unselected-link figure depends on it), the output buffer's 0.5 ohm V2V estimate is gone, and the loop-probe resistors are 1 kohm, since they carry no current. With the probes at 1 kohm the stall still came back, and so did it with the probes shorted or with ``reltol=1e-3``. The whole-macro testbenches therefore run with gear integration, ``abstol=1e-10`` and a 1e12 ohm shunt on every node, and the macro, access and program-verify-read testbenches also with ``trtol=1`` (ngspice's default is 7). The tight truncation error costs two to four times the CPU time, so the read-current, readback, stress and standby testbenches go without it, and some readback runs at 2.0 V stall.
 
-What the stall is
-   Runs by hand of the readback testbench at 2.0 V (schematic, 2026-12-23, in a scratch folder, not committed) showed what the stall is. With ngspice's debug output on, the solution itself turns to NaN (``node ... is nan``), and the node that the error message names, ``xcontrol.xprog.net1``, is only the first node of the netlist, so it says nothing about the cause. Each stall came after the integrator had taken steps of about 10 ns while a slow RC node of the read timer (or, while PGM is high, the SL stage) moved through a gate's threshold. The kit's MOS models have internal gate, source, drain and bulk nodes with femtosecond time constants. The NaN was not traced to one device. A readback at typical still stopped with every kit poly resistor replaced by a plain resistor. With ``vntol=1e-4``, or with the kit's MIM capacitors reduced to their core capacitance without the 55 mohm plate resistor, a readback went through at typical but stopped at other corners. Short runs to the first strobe went through with the link model reduced to a plain resistor and with plain capacitors in the read timer, but they were not run further, so they show nothing either way. A maximum step of 1 ns took one readback at slow through four reads in 3.5 minutes, where 20 ns and 2 ns stopped, and the readback testbench now uses 1 ns. In the final clean-clone sign-off run of 2026-12-23 it read 0 bad bits at four corners, and at sf it stopped 29 ns after its last sample point. The program-verify-read testbench with 1 ns still stopped at 0.79 us, while the data latches were being loaded.
+Whole-macro stalls
+   Most whole-macro runs stop somewhere with 'timestep too small'. With ngspice's debug output on, the solution itself turns to NaN (``node ... is nan``). The node that the error message names, ``xcontrol.xprog.net1``, is only the first node of the netlist, so it says nothing about the cause. Every stop seen so far sits where a slow RC node crosses a gate's threshold while the integrator takes steps of 8 to 20 ns. These are the read timer's tdelay and twidth nodes at the strobe, the SL stage while PGM is high, and the regulator's hold node where the bleed and then the boost end, about 1.5 and 2.4 us after a read. The Newton solve that follows has to switch a chain of gates at once, an iterate overshoots, some kit device returns NaN, and the NaN stays in every retry.
+
+   A saved run up to the last accepted point before one stop (program-verify-read at typical, 307.359 ns) holds no NaN, and every node lies between -0.5 and 3.5 V. ngspice's OSDI load routine hands every PSP MOS and r3_cmc resistor of the kit the last Newton iterate as its node voltages, and it has no branch for the predictor mode that ngspice enters after a rejected step. So after a failed solve the step is cut, but the retry starts from the failed iterate rather than the last accepted point, and one solve that blows up poisons every retry. This comes from reading ngspice's source and was not tested with a build of ngspice. The device that first returns NaN was not found.
+
+   The link model is not the cause, because runs with every link replaced by a plain resistor stop at the same strobes (schematic, hand runs at typical and 2.0 V, 2026-12-23). Nor is any one kit passive, since a readback at typical still stopped with plain resistors for the poly resistors, and plain capacitors in place of the MIM capacitors only moved the stop to other corners. Solver settings move the stops but do not remove them. The list of what was tried in hand runs of the macro, readback and program-verify-read testbenches (schematic, scratch folders, 2026-12-23 and 2026-12-24) is trtol of 1, 2 and 3, reltol 1e-4 and 1e-3, the Sparse and KLU solvers, backward Euler, trapezoidal and gear integration, a 1e12 ohm node shunt, looser vntol and abstol, gmin of 1e-10, itl4 of 100, ideal supplies, breakpoints every 0.5 ns around each strobe, and maximum steps of 1, 2, 5 and 20 ns. Some of them took one read or one corner through. A 1 ns maximum step took a readback at slow through four reads in 3.5 minutes, so the readback testbench keeps it, and gear with trtol=1 took the program-verify-read at typical past 307 ns, where trtol=2 stopped. None took a whole macro run through at every corner, so the function rows stay open. A cure needs either voltage limiting in the kit's models, a restart from the last accepted point in ngspice, or timers without slow RC nodes at gate inputs.
+
+   The cost of a run is set by the matrix rather than the devices. ngspice's resource report of the macro testbench to its first verify (5.6 us, typical) shows 10,880 time points and 1,326 s with gear, trtol=1, reltol 1e-4 and the Sparse solver, and 780 s of that is matrix factoring. The circuit has 9,859 equations, most of them internal nodes of the kit's MOS and resistor models. KLU cut the factor time from 150 s to 9 s in the same run, and reltol 1e-3 with the default trtol took 2,241 time points (4.5 Newton iterations each) and 152 s. The macro testbench therefore uses gear, reltol 1e-3 and KLU, which reach the same stops at a fifth of the cost.
 
 Link model as a Verilog-A device
    The B-source link model was suspected of the whole-macro stalls, so the link is now a Verilog-A device compiled by OpenVAF (``cells/efuse_link.va``), with an internal count node, tanh steps of bounded argument and exact derivatives. The self-sustaining part of the count gave it a second stable DC state (blown), and Newton could land an intact link there. The count is now held at zero during the operating point, and an operating point with 10 mA forced into a link gives 0.75 V (intact). The efuse testbench holds the model to four rows of its own at every corner.
-
-Stall at the read strobe is not the link model
-   With ngspice's default step control the whole-macro runs still stop 85 to 115 ns after RD rises, at the read strobe, and they do so with plain-resistor links too (schematic, hand runs at typical and 2.0 V, 2026-12-23). The integrator takes steps of 10 to 13 ns while the read timer's RC node crosses the threshold of the inverter it drives, and the next Newton solve fails at every smaller step. A tighter truncation error (gear with trtol of 1 or 3) took one read through, where trtol 3 alone with trapezoidal integration did not. The whole-macro testbenches therefore keep gear and a tight trtol, chosen per testbench. The device behind the NaN is still not found.
-
-   A saved run up to the last accepted point before one such stop (program-verify-read at typical, 307.359 ns) holds no NaN, and every node lies between -0.5 and 3.5 V. The trigger there is the strobe-width node (twidth) crossing its inverter's threshold while the eight output latches close. A reading of ngspice's source, not tested by a build, suggests why the stop cannot recover: after a failed Newton solve the step is cut, but OSDI devices (every PSP MOS and r3_cmc resistor of the kit) are evaluated from the last failed iterate rather than the last accepted point, so one solve that blows up poisons every retry. Gear with trtol=2 stopped in that read at the same time point with 5 ns and 20 ns maximum steps and with itl4=100, while trtol=1 ran through, so the whole-macro testbenches use gear with trtol=1.
 
 Overflow in the link model
    The link model's smooth steps were tanh of arguments that scale with the link current squared and with the count node. A Newton iterate that overshoots to tens of volts sent the argument past 350, where exp() overflows and tanh returns NaN, and the NaN stays in every retry. Each argument is now clamped to plus or minus 40, where tanh is already 1 to double precision, so the model's values and derivatives are unchanged inside that range. It did not remove every stall, because other kit devices still return NaN on a large enough overshoot.
 
 Runt strobe at the end of a read
-   A saved whole-macro run at typical (schematic, scratch folder, 2026-12-24) showed a second strobe pulse of about 1 ns as RD fell. pcg empties the strobe-width capacitor before the delay capacitor, so endb rises while late is still high, and the output latches reopen while the bit lines are being reset. They captured the right bit in that run, but the race is real. Making the strobe an AND3 of late, endb and read removes it, since read falls before pcg rises, but with that change the idle testbench's operating point failed every ngspice fallback with NaN at typical, where the committed control block gives 15.74 uA. The fix is therefore not in the circuit, and the race is listed in signoff/pending.
+   A saved whole-macro run at typical (schematic, scratch folder, 2026-12-24) showed a second strobe pulse of about 1 ns as RD fell. pcg empties the strobe-width capacitor before the delay capacitor, so endb rises while late is still high, and the output latches reopen while the bit lines are being reset. They captured the right bit in that run, but the race is real. Making the strobe an AND3 of late, endb and read removed it, but then the idle testbench's operating point failed every ngspice fallback with NaN at typical. The strobe-width capacitor is now emptied by lateb rather than pcg, so it can only empty once the delay node has passed the threshold and late is on its way down. In the access testbench at typical, 2.3 V and 85 C (schematic, ``signoff sim`` and a hand copy of its deck that measures the strobe, 2026-12-24), the strobe reached 1.22 V in the 20 ns after each RD fall with the old gate and stays below 0.3 mV with the new one, the access time is 89.8 ns, and the idle testbench gives 15.74 uA as before. The access testbench now prints the strobe level after each read for the own row strobe_after_read.
 
 Cost of the whole-macro reads
    At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run costs 16 to 27 CPU minutes at typical, and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, which ran past 10 CPU minutes at slow and sf. Both are listed in signoff/pending.
 
 Crossings target
    ``make crossings`` named a testbench ``startup`` that does not exist (it is ``reg_startup``) and asked for one mismatch sample, which ``signoff sim`` refuses (it takes none, or two or more). It now names reg_startup and takes two samples. The target has still not been run.
-
-Where a macro run spends its time
-   ngspice's resource report of the macro testbench to its first verify (5.6 us, typical, schematic runs in a scratch folder, 2026-12-24) shows why it is slow. With the committed settings (gear, trtol=1, reltol 1e-4, the Sparse solver) it took 10,880 time points and 1,326 s, and 780 s of that was matrix factoring, not device evaluation: the circuit has 9,859 equations, most of them internal nodes of the kit's MOS and resistor models. KLU cut the factor time from 150 s to 9 s in the same run. reltol 1e-3 with the default trtol took 2,241 time points (4.5 Newton iterations each) and 152 s with KLU, a ninth of the committed cost. Every one of these settings still stopped with 'timestep too small' somewhere in the macro run, and so did trtol of 1 or 3 with KLU, backward Euler, trapezoidal integration, a node shunt, looser vntol and abstol, gmin of 1e-10, ideal supplies, plain capacitors for the MIM capacitors, plain resistors for the poly resistors, breakpoints every 0.5 ns around each strobe, and a 1 ns maximum step. Each stop sits where a slow RC node crosses a gate's threshold while the integrator takes steps of 8 to 20 ns: the read timer's tdelay at the strobe, and the regulator's hold node where the bleed and then the boost end, about 1.5 and 2.4 us after a read. The Newton solve that follows has to switch a chain of gates at once, an iterate overshoots, some kit device returns NaN, and the NaN stays in every retry. The macro testbench now uses gear, reltol 1e-3 and KLU, which reach the same places at a fifth of the cost, and the function rows stay open.
 
 Power-up transient of the whole macro
    With the whole macro in the power-up testbench, the run stopped with 'timestep too small' as VDDD passed about 0.6 V with VDD already up, at typical, with 2 us supply segments and with plain-resistor links alike. A 1e12 ohm shunt on every node took it through, which pointed at a floating node. The regulator's boost and bleed shifters had no reset, so with VDDD down their latches floated at mid-rail (ls1 at 1.4 V with the boost on) and resolved slowly as VDDD rose. v2v_reg now takes the monitor's hold (port reset) and pulls both shifters into their idle state while VDDD is down. The testbench then ran through, 0.36 uA largest link current at typical, 3.7 CPU minutes (schematic, ``signoff sim ... powerup --corner typical``). Its supplies ramp in 20 us of 0.1 us PWL segments, and the second supply follows 1 ms behind, far longer than the regulator's start-up of about 10 us, so every block has settled.
@@ -90,7 +88,7 @@ Read rail during a full-row read
    With the real read path as the load (the reg testbench runs the whole macro through one read of a blank row), V2V sat at 1.52 to 1.74 V at the strobe. The pass gate must move 0.6 to 0.8 V, and the boosted OTA can move Cz only through Rz, which takes about 300 ns. Starting the boost 20 ns earlier did not help. A feed-forward step on Cz from a VDDD inverter met the row, but its capacitor returned to a VDDD node, so at power-up V2V followed VDD to 3.29 V and took 28 us to settle. A comparator now pulls Cz down with about 120 uA during a read while V2V is more than about 60 mV low, and releases it as V2V recovers, so the loop still sets the final gate level and a blown row or a program-verify read gets only a short kick. It reads V2V through its own capacitive divider, because fb lags V2V by about 10 ns, and its current is set by a source resistor, because a mirror of ib gave half the current at slow. The kick is enabled only while rden is high, because at power-up the comparator tripped on the low rail and V2V did not settle. V2V at the strobe is now 1.855 to 2.059 V over the five corners at -40 C and 85 C, and standby current is 15.74 uA, 1.06 uA more than before (extracted array in the macro, clean-clone CI run of commit c1ea27c, 2026-12-24). One reg run costs 6.5 to 15.4 CPU minutes.
 
 Loops testbench with the real read path
-   A loops testbench with bl_bias, dout_buffer, the row driver and the array as the regulator's load found its idle and boosted operating points only through ngspice's transient fallback at typical and fast, and at slow the boosted full-load state failed every fallback, with a node shunt too. The testbench keeps its transistor equivalent of the load for now.
+   The loops testbench now loads the regulator with the real read path: bl_bias, dout_buffer with lds high, and row 0 of the extracted array with intact links, its word line on V2V and its SL and PD lines driven from sources rather than through the row driver. In that form every loop state finds its operating point in dynamic gmin stepping at all five corners, with no hint beyond the nodeset on the regulator and the load bias. An earlier version that failed at slow also held the row driver, and whether that was the cause was not checked. The real load lowers the worst margin, the boosted full-row state at fast, from 58.3 to 53.0 degrees (extracted array, ``signoff sim`` at each corner, 2026-12-24, 1.0 to 1.5 CPU minutes a run).
 
 Read path (bl_bias, dout_buffer)
 --------------------------------

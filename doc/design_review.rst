@@ -120,7 +120,7 @@ The first release was read again once it simulated, by running its testbenches o
    * - P2
      - One macro run did not finish in 25 CPU minutes, a pvr run took 12, and the whole sign-off 2,428 s on 8 cores, against 150 CPU minutes in all and 10 for any run.
      - serious
-     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded. CI prints each configuration's wall and CPU time. The macro testbench runs with KLU and reltol 1e-3, a fifth of its former cost. Not met: no ngspice setting tried takes the macro run to its end without 'timestep too small', so the function rows are open, and pvr and the 2.0 V readback run only by ``make long`` (design notes, Where a macro run spends its time).
+     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded. CI prints each configuration's wall and CPU time. The macro testbench runs with KLU and reltol 1e-3, a fifth of its former cost. Not met: no ngspice setting tried takes the macro run to its end without 'timestep too small', so the function rows are open, and pvr and the 2.0 V readback run only by ``make long`` (design notes, Whole-macro stalls).
      - the sign-off run of ``.ci/run``
    * - P3
      - pvr was held to 2 minutes a run, so its runs failed on purpose.
@@ -130,7 +130,7 @@ The first release was read again once it simulated, by running its testbenches o
    * - P4
      - The loops and reg_startup testbenches loaded the regulator with PMOS mirrors into rppd made up in the testbench.
      - minor
-     - reg and reg_startup use the whole read path as the load, and the start-up of bias and bl_bias is held by rows of its own. Open for loops: with the real read path its boosted operating points failed at slow, so it keeps the testbench load (signoff/pending).
+     - reg and reg_startup use the whole read path as the load, and the start-up of bias and bl_bias is held by rows of its own. loops uses bl_bias, dout_buffer and a row of the extracted array with intact links, and its worst phase margin fell from 58.3 to 53.0 degrees, at fast in the boosted full-row state.
      - reg (v2v_untrimmed), reg_startup (reg_startup, bias_startup, load_bias_startup), loops (loop_phase_margin)
    * - P5
      - prog fed V2V from an ideal source, and powerup simulated only the drivers with a bench V2V.
@@ -155,5 +155,5 @@ The first release was read again once it simulated, by running its testbenches o
    * - P9
      - A strobe pulse of about 1 ns reopens the output latches as RD falls.
      - minor
-     - Open. Gating the strobe with read removes it but made the idle testbench's operating point fail, so it is listed in signoff/pending.
-     - none yet
+     - The strobe-width capacitor is now emptied by lateb instead of pcg, so endb can rise only after late has fallen. No logic gate was added (design notes, Runt strobe at the end of a read).
+     - own row strobe_after_read in the access testbench

@@ -37,7 +37,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | function_typical, function | 0 bits | not measured: every macro run stops with 'timestep too small' (typical at 5.49 us of 17.28 us, after its first verify passed; fs 5.20 us, sf 5.28 us, fast 1.02 us, slow at its operating point) | five corners | extracted array | CI run |
 | v2v_untrimmed | 1.8 to 2.2 V | 1.981 to 2.010 V; the typical, 25 C run stopped after its read | five corners, idle and full-row read | extracted array | CI run |
 | v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 samples | schematic | CI run |
-| loop_phase_margin | 45 degrees or more | 58.3 degrees worst (fast) | five corners, five loop states | schematic, testbench load | CI run |
+| loop_phase_margin | 45 degrees or more | 52.96 degrees worst (fast, boosted full-row read) | five corners, five loop states | extracted array as the load | sim 24 |
 | reg_startup | 20 us or less | 0.11 to 8.79 us | five corners | extracted array | CI run |
 | bias_startup, load_bias_startup (own) | 20 us or less | 0.86 to 1.51 us, 0.83 to 10.63 us | five corners | extracted array | CI run |
 | read_current | 100 uA or less | 64.9 to 90.9 uA | five corners, -40 and 85 C | extracted array | CI run |
@@ -53,7 +53,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | stress_vgs, stress_vds (own) | 3.6 V or less | 3.678 V, 3.687 V, unmet | fast | extracted array | CI run |
 | link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.079 t_blow at 1.1 i_blow, r_blown within 0.08 %, r_intact 75 ohm | five corners | link model alone | sim |
 
-The sign-off does not meet its run budget (282 CPU minutes and 55 minutes of wall time on 8 cores in the CI run, against 150 CPU minutes), and the whole macro does not simulate to the end. With the committed settings (gear, trtol=1, reltol 1e-4) one macro run cost over 60 CPU minutes, and 780 s of the first 1,326 s went to factoring the 9,859-equation matrix. The macro testbench now uses KLU and reltol 1e-3, about a fifth of that cost, but every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Where a macro run spends its time). The program-verify-read and 2.0 V readback testbenches run only by `make long`, and their rows stay open. The design notes give the cost of each long run. The open items are listed in `signoff/pending`, and the error model, the sequencer and its flow come in the next release.
+The sign-off does not meet its run budget (282 CPU minutes and 55 minutes of wall time on 8 cores in the CI run, against 150 CPU minutes), and the whole macro does not simulate to the end. With the committed settings (gear, trtol=1, reltol 1e-4) one macro run cost over 60 CPU minutes, and 780 s of the first 1,326 s went to factoring the 9,859-equation matrix. The macro testbench now uses KLU and reltol 1e-3, about a fifth of that cost, but every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only by `make long`, and their rows stay open. The design notes give the cost of each long run. The open items are listed in `signoff/pending`, and the error model, the sequencer and its flow come in the next release.
 
 ## Set-up
 
