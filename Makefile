@@ -65,9 +65,10 @@ long: generated
 	signoff sim design/long.toml $(BENCH) --corner typical
 
 # Each block's shortest testbench once at every crossing of the specification's ranges, with
-# two mismatch samples where a row takes samples
+# two mismatch samples where a row takes samples. The link model's testbench has no supply
+# and no kit device, so it has nothing to cross.
 CROSSINGS := ss_hot,ff_cold,ff_hot_low,sf_cold_low,sf_hot_low,sf_hot_high,fs_cold_low,fs_cold_high,fs_hot_high,ff_passives_wcs,ss_passives_bcs
-CROSSING_BENCHES := efuse reg loops reg_startup iread sense access prog idle
+CROSSING_BENCHES := reg loops reg_startup iread sense access prog idle
 JOBS ?= 4
 
 crossings: generated

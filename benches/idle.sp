@@ -47,7 +47,7 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 
 * At its default tolerances ngspice stalls at some read strobes with 'timestep too small'.
 * The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
-.option method=gear rshunt=1e12 abstol=1e-10
+.option method=gear rshunt=1e12 abstol=1e-10 klu
 
 * A failed operating point would leave latches undecided, so the figure comes from a transient.
 .tran 20n 30u 0 200n

@@ -50,7 +50,7 @@ xloadp np pfb vddd 0 sg13g2_inv_1
 * At its default tolerances ngspice stalls at some read strobes with 'timestep too small'.
 * The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.
 * A read at typical and -40 C stopped at the strobe until the truncation error was tightened.
-.option method=gear trtol=1 rshunt=1e12 abstol=1e-10
+.option method=gear trtol=1 rshunt=1e12 abstol=1e-10 klu
 
 .tran 1n 2.5u 0 5n
 .save v(xdut.xarray.sl_0) v(xdut.xarray.n_0_0) v(xdut.xarray.n_0_1) v(xdut.xarray.n_0_2) v(xdut.xarray.n_0_3) v(xdut.xarray.n_0_4) v(xdut.xarray.n_0_5) v(xdut.xarray.n_0_6) v(xdut.xarray.n_0_7)

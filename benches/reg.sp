@@ -43,7 +43,7 @@ xload7 n7 dout7 vddd 0 sg13g2_inv_1
 xloadp np pfb vddd 0 sg13g2_inv_1
 
 .nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
-.option method=gear rshunt=1e12 abstol=1e-10
+.option method=gear rshunt=1e12 abstol=1e-10 klu
 
 .control
 save v(xdut.v2v) v(xdut.xreg.gate) v(xdut.xcontrol.strobe) v(vddd) v(dout0) i(vvdd)

@@ -65,7 +65,7 @@ xload7 n7 d7 vddd vss sg13g2_inv_1
 
 * The boosted states still fall back to ngspice's transient operating point at typical.
 * As in the whole-macro testbenches, ngspice stalls on the read-path nodes without these.
-.option method=gear rshunt=1e12 abstol=1e-10
+.option method=gear rshunt=1e12 abstol=1e-10 klu
 
 .control
 save v(v2v) v(xbias.nr) v(xblbias.vr)

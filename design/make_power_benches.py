@@ -87,7 +87,7 @@ def prog_deck():
         "",
         ".control",
         "save " + " ".join(saves),
-        "option method=gear",
+        "option method=gear klu",
         "tran 10n 2.4u 0 10n",
         "",
         "* selected link",
@@ -172,7 +172,7 @@ def powerup_deck():
         "",
         ".control",
         "save " + " ".join(saves),
-        "option method=gear",
+        "option method=gear klu",
         f"let peaks = vector({2 * ROWS * COLUMNS})",
         "let index = 0",
     ]

@@ -33,6 +33,34 @@ Whole-macro stalls
 
    The cost of a run is set by the matrix rather than the devices. ngspice's resource report of the macro testbench to its first verify (5.6 us, typical) shows 10,880 time points and 1,326 s with gear, trtol=1, reltol 1e-4 and the Sparse solver, and 780 s of that is matrix factoring. The circuit has 9,859 equations, most of them internal nodes of the kit's MOS and resistor models. KLU cut the factor time from 150 s to 9 s in the same run, and reltol 1e-3 with the default trtol took 2,241 time points (4.5 Newton iterations each) and 152 s. The macro testbench therefore uses gear, reltol 1e-3 and KLU, which reach the same stops at a fifth of the cost.
 
+KLU in every whole-macro testbench
+   Every testbench that holds the whole macro, or the program and read paths, now uses the KLU solver, because factoring the matrix was the larger part of each run's cost. The figures did not move, and the CPU time per run fell as the table shows (schematic blocks with the extracted array, ``signoff sim`` at one corner, 2026-12-24, one ngspice thread a run while other runs shared the machine). The reg run at typical, which had stopped 2.4 us after its read in the last clean-clone CI run, also ran to its end with KLU.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Testbench and corner
+        - CPU minutes a run, before
+        - with KLU
+      * - reg, typical
+        - 6.5 to 15.4 (over the corners)
+        - 1.4
+      * - iread, typical
+        - 3.7
+        - 1.9
+      * - access, typical
+        - 3.6
+        - 2.5
+      * - idle, typical
+        - 0.95
+        - 0.5
+      * - powerup, slow, VDD first
+        - about 14
+        - 1.5
+      * - pvr, typical
+        - 16 to 27
+        - 10.2
+
 Link model as a Verilog-A device
    The B-source link model was suspected of the whole-macro stalls, so the link is now a Verilog-A device compiled by OpenVAF (``cells/efuse_link.va``), with an internal count node, tanh steps of bounded argument and exact derivatives. The self-sustaining part of the count gave it a second stable DC state (blown), and Newton could land an intact link there. The count is now held at zero during the operating point, and an operating point with 10 mA forced into a link gives 0.75 V (intact). The efuse testbench holds the model to four rows of its own at every corner.
 

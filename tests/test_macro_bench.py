@@ -55,7 +55,7 @@ def test_decks_save_what_they_measure(maker):
 def test_decks_use_their_step_control(maker):
     text = maker()
     expected = (".option method=gear reltol=1e-3 klu" if maker is bench.macro_deck
-                else ".option method=gear trtol=1")
+                else ".option method=gear trtol=1 klu")
     assert not re.search(r"rshunt|abstol", text)
     assert re.findall(r"^\.option .*", text, re.M) == [expected]
     trans = re.findall(r"^\.?tran (\S+) (\S+) 0 (\S+)$", text, re.M)
