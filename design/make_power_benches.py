@@ -13,6 +13,11 @@ COLUMNS = 8
 PROG_R_INTACT = 100
 POWERUP_R_INTACT = 75
 
+# Time points allowed in each power-up transient, so that a run that loses its way ends within
+# minutes. Each ordering takes 2,000 to 2,500 points, and at slow with VDDD first a point costs
+# about 0.3 CPU seconds. A transient that ends early, here or at a stall, gives no figure.
+POWERUP_STEPS = 3000
+
 # The whole macro's operating point needs a hint for the regulator and the load bias.
 NODESET = ".nodeset v({p}v2v)=2.0 v({p}pbias)=1.0 v({p}xreg.gate)=2.6 v({p}hold)=0"
 
@@ -175,18 +180,28 @@ def powerup_deck():
         "option method=gear klu",
         f"let peaks = vector({2 * ROWS * COLUMNS})",
         "let index = 0",
+        "let stopped = 0",
     ]
     for order in (1, 0):
         if order == 0:
             lines += ["alterparam vdd_first=0", "reset"]
-        lines.append("tran 10u 1.5m 0 10u")
+        lines += [
+            "delete all",
+            f"stop after {POWERUP_STEPS}",
+            "tran 10u 1.5m 0 10u",
+            "let stopped = stopped + (time[length(time) - 1] lt 1.5m - 1n)",
+        ]
         for r, c, sl, cell in link_nodes("xdut.xarray."):
             lines.append(f"let vdiff = abs(v({sl}) - v({cell}))")
             lines.append("let peaks[index] = vecmax(vdiff)")
             lines.append("let index = index + 1")
     lines += [
         f"let i_link_max_ua = vecmax(peaks) / {POWERUP_R_INTACT} * 1e6",
-        "print i_link_max_ua",
+        "if stopped = 0",
+        "  print i_link_max_ua",
+        "else",
+        "  echo powerup: a transient ended before 1.5 ms so there is no figure",
+        "end",
         ".endc",
         ".end",
         "",

@@ -115,6 +115,9 @@ Boosted operating point
 Read rail during a full-row read
    With the real read path as the load (the reg testbench runs the whole macro through one read of a blank row), V2V sat at 1.52 to 1.74 V at the strobe. The pass gate must move 0.6 to 0.8 V, and the boosted OTA can move Cz only through Rz, which takes about 300 ns. Starting the boost 20 ns earlier did not help. A feed-forward step on Cz from a VDDD inverter met the row, but its capacitor returned to a VDDD node, so at power-up V2V followed VDD to 3.29 V and took 28 us to settle. A comparator now pulls Cz down with about 120 uA during a read while V2V is more than about 60 mV low, and releases it as V2V recovers, so the loop still sets the final gate level and a blown row or a program-verify read gets only a short kick. It reads V2V through its own capacitive divider, because fb lags V2V by about 10 ns, and its current is set by a source resistor, because a mirror of ib gave half the current at slow. The kick is enabled only while rden is high, because at power-up the comparator tripped on the low rail and V2V did not settle. V2V at the strobe is now 1.855 to 2.059 V over the five corners at -40 C and 85 C, and standby current is 15.74 uA, 1.06 uA more than before (extracted array in the macro, clean-clone CI run of commit c1ea27c, 2026-12-24). One reg run costs 6.5 to 15.4 CPU minutes.
 
+Length of the reg testbench
+   The reg testbench used to run 3 us past the end of its read to show the rail's recovery, though no row reads that part. Its run stopped with 'timestep too small' where the boost ends, 2.4 us after RD falls, at typical with ngspice's own solver and at sf with KLU (schematic with the extracted array, 2026-12-24). It now ends 0.1 us after RD falls, so the end of the boost is simulated only in the macro testbench. In the KLU runs that reached the end, V2V rose to at most 2.24 V (slow, -40 C) as the boost ended and then settled to 1.96 to 2.03 V over the corners, with the read path idle.
+
 Loops testbench with the real read path
    The loops testbench now loads the regulator with the real read path: bl_bias, dout_buffer with lds high, and row 0 of the extracted array with intact links, its word line on V2V and its SL and PD lines driven from sources rather than through the row driver. In that form every loop state finds its operating point in dynamic gmin stepping at all five corners, with no hint beyond the nodeset on the regulator and the load bias. An earlier version that failed at slow also held the row driver, and whether that was the cause was not checked. The real load lowers the worst margin, the boosted full-row state at fast, from 58.3 to 53.0 degrees (extracted array, ``signoff sim`` at each corner, 2026-12-24, 1.0 to 1.5 CPU minutes a run).
 
