@@ -116,21 +116,24 @@ def read_only(waves):
 
 
 def measurements(samples):
-    lines = ["let bit_errors = 0"]
+    # Every check starts as an error and a good bit takes one off. A check whose measurement
+    # failed leaves its let undone, so it stays counted.
+    checks = sum(1 if kind == "verify" else 8 for _, kind, _, _ in samples)
+    lines = [f"let bit_errors = {checks}"]
     for index, (time, kind, row, expected) in enumerate(samples):
         at = f"at={time * 1e9:.3f}n"
         lines.append(f"meas tran vddd{index} find v(vddd) {at}")
         if kind == "verify":
             lines.append(f"meas tran pfb{index} find v(pfb) {at}")
-            lines.append(f"let bit_errors = bit_errors + (pfb{index} lt vddd{index} / 2)")
+            lines.append(f"let bit_errors = bit_errors - (pfb{index} gt vddd{index} / 2)")
             continue
         for column in range(8):
             name = f"dout{index}_{column}"
             lines.append(f"meas tran {name} find v(dout{column}) {at}")
             if (expected >> column) & 1:
-                lines.append(f"let bit_errors = bit_errors + ({name} lt vddd{index} / 2)")
+                lines.append(f"let bit_errors = bit_errors - ({name} gt vddd{index} / 2)")
             else:
-                lines.append(f"let bit_errors = bit_errors + ({name} gt vddd{index} / 2)")
+                lines.append(f"let bit_errors = bit_errors - ({name} lt vddd{index} / 2)")
     lines.append("print bit_errors")
     for index, (time, kind, row, expected) in enumerate(samples):
         if kind == "read":

@@ -71,7 +71,7 @@ Runt strobe at the end of a read
    A saved whole-macro run at typical (schematic, scratch folder, 2026-12-24) showed a second strobe pulse of about 1 ns as RD fell. pcg empties the strobe-width capacitor before the delay capacitor, so endb rises while late is still high, and the output latches reopen while the bit lines are being reset. They captured the right bit in that run, but the race is real. Making the strobe an AND3 of late, endb and read removed it, but then the idle testbench's operating point failed every ngspice fallback with NaN at typical. The strobe-width capacitor is now emptied by lateb rather than pcg, so it can only empty once the delay node has passed the threshold and late is on its way down. In the access testbench at typical, 2.3 V and 85 C (schematic, ``signoff sim`` and a hand copy of its deck that measures the strobe, 2026-12-24), the strobe reached 1.22 V in the 20 ns after each RD fall with the old gate and stays below 0.3 mV with the new one, the access time is 89.8 ns, and the idle testbench gives 15.74 uA as before. The access testbench now prints the strobe level after each read for the own row strobe_after_read.
 
 Cost of the whole-macro reads
-   At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run costs 16 to 27 CPU minutes at typical, and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, which ran past 10 CPU minutes at slow and sf. Both are listed in signoff/pending.
+   At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run cost 16 to 27 CPU minutes at typical with ngspice's own solver and costs about 10 with KLU (18 at slow), and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, a stretch row. Runs of both at every corner outside CI (2026-12-24) are listed with their figures in signoff/pending.
 
 Crossings
    ``make crossings`` first named a testbench that does not exist and asked for one mismatch sample, which ``signoff sim`` refuses, and the link model's testbench cannot run there because it has no supply. With those mended it ran on 2026-12-24 (doc/crossings.rst names the commits), and the reg runs, made before KLU, took most of its time. Every row met at every crossing except two cases. The idle current at ff, 85 C and 3.3 V is 25.96 uA, where the specification gives 20 uA at typical only, because the regulator's bias current grows at the fast corner. The reg run at ff with wcs passives, 3.6 V and -40 C failed its operating point. Both stay listed in signoff/pending.

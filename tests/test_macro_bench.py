@@ -74,3 +74,40 @@ def test_pvr_reads_from_fresh_operating_points():
     text = bench.pvr_deck()
     assert "resume" not in text and "stop when" not in text
     assert len(re.findall(r"^tran ", text, re.M)) == len(bench.PVR_GROUPS)
+
+
+def count_errors(deck, values):
+    """bit_errors as ngspice would leave it, where a name missing from values is a failed meas."""
+    errors = None
+    for line in deck.splitlines():
+        start = re.fullmatch(r"let bit_errors = (\d+)", line)
+        if start:
+            errors = int(start.group(1))
+        check = re.fullmatch(r"let bit_errors = bit_errors - \((\w+) (gt|lt) (\w+) / 2\)", line)
+        if check:
+            name, relation, supply = check.groups()
+            if name not in values:
+                continue
+            good = values[name] > values[supply] / 2 if relation == "gt" else values[name] < values[supply] / 2
+            errors -= int(good)
+    return errors
+
+
+def readback_values():
+    values = {}
+    for index, (_, _, _, expected) in enumerate(bench.read_only(bench.Waves())[0]):
+        values[f"vddd{index}"] = 1.2
+        for column in range(8):
+            values[f"dout{index}_{column}"] = 1.2 if (expected >> column) & 1 else 0.0
+    return values
+
+
+def test_bit_errors_count_wrong_and_missing_bits():
+    deck = bench.readback_deck()
+    values = readback_values()
+    assert count_errors(deck, values) == 0
+    wrong = dict(values, dout1_3=1.2 - values["dout1_3"])
+    assert count_errors(deck, wrong) == 1
+    missing = {name: value for name, value in values.items() if name != "dout2_5"}
+    assert count_errors(deck, missing) == 1
+    assert count_errors(deck, {}) == 32
