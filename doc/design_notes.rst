@@ -136,6 +136,9 @@ Load-bias start-up
 Sense testbench as repeated operating points
    Each cold operating point took 1,000 to 5,000 iterations with the regulator in the circuit. Continuing a paused transient gave decisions up to 10 % off, because the weak sense inverter needs more than 150 ns to settle near its trip. The testbench now pauses a dummy DC sweep at every point, changes the links and resumes, so each step starts from the last solution.
 
+Cost of the sense testbench
+   The sense testbench costs 75 to 105 CPU seconds a run, and its rows need 100 runs, about half of the sign-off. In a hand rerun of the typical, -40 C run (sample 1, 2026-12-24), 11 of its 17 sweep points failed Newton and fell back on gmin stepping, which ngspice starts from a cleared solution, so each fallback cost as much as the cold point (900 to 1,100 iterations, about 90 % of the 11,298 in the run). At typical the failing solves went to NaN where a sense inverter started a point mid-swing. Walking each link to its new value in steps sized by the inverter's swing removed all but two fallbacks and gave the same figures for all 20 typical runs at about 20 s a run. At slow and fs, -40 C, every resumed point failed Newton even with nothing altered, and two runs of the stepped version passed 15 CPU minutes, so it was not adopted. KLU changed one column's flip by 1 % through a point that ended off the rails, and no itl2, gminfactor, pivoting or gshunt setting reduced the fallbacks.
+
 Control and drivers
 -------------------
 

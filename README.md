@@ -27,33 +27,36 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 The array is drawn (a gdstk script places the kit's devices, with each link drawn as the kit's rsil), and it passes DRC, LVS and extraction in its own configuration, `signoff/fuse_array.toml`. Every testbench that holds the array simulates the extracted netlist with each rsil swapped back to the link model, so every figure below marked "extracted array" comes from the extracted array inside a macro whose other blocks are schematics. The runs are named in the last column:
 
-- "CI run" is the `.ci/run` made in a fresh clone of commit "Macro testbench test follows its own step control" on 2026-12-24, with an empty HOME. The fuse_array configuration ended SIGNOFF PASS in 28 s. The trimlink configuration ended SIGNOFF FAIL after 3,285 s wall time and 16,891 s of CPU time (282 CPU minutes): besides the rows already open, five runs gave no value (reg at typical and powerup at typical stopped with 'timestep too small', powerup at slow ended without a figure, and one sense sample at sf, -40 C failed its operating point). Those rows were added to `signoff/pending` in the next commit, which changes no circuit or testbench.
-- "sim" is a `signoff sim signoff/trimlink.toml BENCH` run with the corner given, of 2026-12-23 or, where marked 24, of 2026-12-24 on the circuit of the CI run.
-- "hand" is a run of a generated deck outside signoff, named in the design notes.
+- "CI run" is the `.ci/run` made in a fresh clone of commit a5c5151 ("Bit errors counted down from every check") on 2026-12-24, with an empty HOME. The fuse_array configuration ended SIGNOFF PASS in 24 s. The trimlink configuration ended SIGNOFF OPEN after 1,892 s of wall time and 10,541 s of CPU time (176 CPU minutes) on 8 cores. The commit after it changes only `signoff/pending`, this file and the design notes and review.
+- "long" is a `signoff sim design/long.toml` run, outside CI, of a testbench that is too long for the sign-off run, made on 2026-12-24 with the circuits of the CI run.
+- "crossings" is the `make crossings` run that `doc/crossings.rst` names.
 
 | Row | Limit | Result | Conditions | From | Run |
 |---|---|---|---|---|---|
 | array_program_current | 10 mA or more | 13.84 mA | slow, 3.13 V, 85 C | extracted array alone, with its rsil links | CI run (fuse_array ended SIGNOFF PASS) |
-| function_typical, function | 0 bits | not measured: every macro run stops with 'timestep too small' (typical at 5.49 us of 17.28 us, after its first verify passed; fs 5.20 us, sf 5.28 us, fast 1.02 us, slow at its operating point) | five corners | extracted array | CI run |
-| v2v_untrimmed | 1.8 to 2.2 V | 1.981 to 2.010 V; the typical, 25 C run stopped after its read | five corners, idle and full-row read | extracted array | CI run |
+| function_typical, function | 0 bits | not measured: every macro run stops with 'timestep too small' (typical, slow and sf at about 5.28 us of 17.28 us, at the strobe of the first verify; fs at 7.78 us; fast at 1.02 us) | five corners | extracted array | CI run |
+| v2v_untrimmed | 1.8 to 2.2 V | 1.983 to 2.010 V | five corners, idle and full-row read | extracted array | CI run |
 | v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 samples | schematic | CI run |
-| loop_phase_margin | 45 degrees or more | 52.96 degrees worst (fast, boosted full-row read) | five corners, five loop states | extracted array as the load | sim 24 |
+| loop_phase_margin | 45 degrees or more | 52.96 degrees worst (fast, boosted full-row read) | five corners, five loop states | extracted array as the load | CI run |
 | reg_startup | 20 us or less | 0.11 to 8.79 us | five corners | extracted array | CI run |
 | bias_startup, load_bias_startup (own) | 20 us or less | 0.86 to 1.51 us, 0.83 to 10.63 us | five corners | extracted array | CI run |
-| read_current | 100 uA or less | 64.9 to 90.9 uA | five corners, -40 and 85 C | extracted array | CI run |
+| read_current | 100 uA or less | 64.9 to 91.0 uA | five corners, -40 and 85 C | extracted array | CI run |
 | read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 6.84 to 10.17 kohm, 3.43 to 4.60; sample 10 at sf, -40 C failed its operating point | five corners, -40 and 85 C, 10 samples | extracted array | CI run |
-| access_time | 200 ns or less | 110.5 ns | slow, 2.3 V, 85 C | extracted array | CI run |
-| v2v_read_strobe (own) | 1.8 to 2.2 V | 1.855 to 2.059 V | five corners, -40 and 85 C | extracted array | CI run |
-| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 5e-8 and 1.0 at typical, 2 samples; other corners not run | typical | extracted array | sim, `--samples 2` |
-| read_dropout (stretch) | 0 bits | 0 bits at typical and fast; slow and sf stopped after 10 CPU minutes | 2.0 V | extracted array | sim |
+| access_time | 200 ns or less | 110.7 ns | slow, 2.3 V, 85 C | extracted array | CI run |
+| strobe_after_read (own) | 0.2 V or less | 0.18 mV | slow, 2.3 V, 85 C | extracted array | CI run |
+| v2v_read_strobe (own) | 1.8 to 2.2 V | 1.856 to 2.059 V | five corners, -40 and 85 C | extracted array | CI run |
+| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 3.3e-6 or less and 1.0 at all five corners; 2 samples a corner, one at sf whose other sample failed its operating point | five corners | extracted array | long |
+| read_dropout (stretch) | 0 bits | 0 bits at typical, slow, fast and fs; the operating point failed at sf | 2.0 V | extracted array | long |
 | program_current | 10 mA or more | 14.34 mA | slow, 3.13 V, 85 C | schematic array | CI run |
 | unselected_current | 1 uA or less | 0.014 uA | 3.47 V, 85 C, fast process | schematic array | CI run |
 | standby_current | 20 uA or less | 15.74 uA | typical, 3.3 V | extracted array | CI run |
-| powerup_link_current (own) | 100 uA or less | 0.17 uA at fast; typical stopped at 1.02 ms (0.36 uA until then), slow gave no value | three corners | extracted array | CI run |
+| powerup_link_current (own) | 100 uA or less | 0.36 uA at typical, 0.17 uA at fast; slow stopped at 1.03 ms | three corners | extracted array | CI run |
 | stress_vgs, stress_vds (own) | 3.6 V or less | 3.678 V, 3.687 V, unmet | fast | extracted array | CI run |
-| link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.079 t_blow at 1.1 i_blow, r_blown within 0.08 %, r_intact 75 ohm | five corners | link model alone | sim |
+| link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.079 t_blow at 1.1 i_blow, r_blown within 0.08 %, r_intact 75 ohm | five corners | link model alone | CI run |
 
-The sign-off does not meet its run budget (282 CPU minutes and 55 minutes of wall time on 8 cores in the CI run, against 150 CPU minutes), and the whole macro does not simulate to the end. With the committed settings (gear, trtol=1, reltol 1e-4) one macro run cost over 60 CPU minutes, and 780 s of the first 1,326 s went to factoring the 9,859-equation matrix. The macro testbench now uses KLU and reltol 1e-3, about a fifth of that cost, but every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only by `make long`, and their rows stay open. The design notes give the cost of each long run. The open items are listed in `signoff/pending`, and the error model, the sequencer and its flow come in the next release.
+At the crossings of the specification's ranges (doc/crossings.rst), every row met except two cases, which are listed in `signoff/pending`: the idle current at ff, 85 C and 3.3 V is 25.96 uA, and one reg run failed its operating point.
+
+The sign-off does not meet its run budget. It took 176 CPU minutes against 150, and 32 minutes of wall time on 8 cores. The sense testbench alone takes about 99 of those minutes in its 100 runs, because most of its sweep points fall back on gmin stepping from a cleared solution, and the power-up run at slow takes about 13 CPU minutes before it stops (design notes, Cost of the sense testbench, KLU in every whole-macro testbench). KLU cut every whole-macro run to a half or less of its former cost. The whole macro still does not simulate to the end: every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only outside the sign-off run, at about 10 and 3 CPU minutes a run. The open items are listed in `signoff/pending`, and the error model, the sequencer and its flow come in the next release.
 
 ## Set-up
 
