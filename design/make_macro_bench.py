@@ -300,6 +300,11 @@ def pvr_deck():
                 save("vddd", "pfb"), control[1:])
 
 
+# figures that the access testbench prints where a measurement failed
+FAILED_STROBE_V = 1e3
+FAILED_ACCESS_NS = 1e6
+
+
 def access_deck():
     """Reads row 1 (0xAA) and then row 0 (0x55), so every DOUT bit moves on the second read."""
     waves = Waves()
@@ -325,10 +330,14 @@ def access_deck():
     ]
     lines.append(f"meas tran t_rd when v(rd)=0.5*vddd_level rise=2")
 
+    # Each figure is set to a failing value first, because a let on a failed measurement
+    # does nothing and the print would repeat the figure before it.
+
     # strobe left low while pcg resets the timer
     for read, end in enumerate(ends):
         lines.append(f"meas tran strobe_tail{read} max v(xdut.xcontrol.strobe)"
                      f" from={end * 1e9 + 0.5:.3f}n to={end * 1e9 + 20:.3f}n")
+        lines.append(f"let strobe_after_read_v = {FAILED_STROBE_V}")
         lines.append(f"let strobe_after_read_v = strobe_tail{read}")
         lines.append("print strobe_after_read_v")
 
@@ -338,6 +347,7 @@ def access_deck():
         lines.append(f"meas tran t_dout{column} when v(dout{column})=0.5*vddd_level "
                      f"{edge}=last td={second * 1e9:.3f}n")
         lines.append(f"meas tran end_dout{column} find v(dout{column}) at={(t - 1e-9) * 1e9:.3f}n")
+        lines.append(f"let t_access_ns = {FAILED_ACCESS_NS}")
         lines.append(f"let t_access_ns = (t_dout{column} - t_rd) * 1e9"
                      f" + 1e6 * (end_dout{column} {wrong} 0.5 * vddd_level)")
         lines.append("print t_access_ns")

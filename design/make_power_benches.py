@@ -17,6 +17,7 @@ POWERUP_R_INTACT = 75
 # minutes. Each ordering takes 2,000 to 2,500 points, and at slow with VDDD first a point costs
 # about 0.3 CPU seconds. A transient that ends early, here or at a stall, gives no figure.
 POWERUP_STEPS = 3000
+POWERUP_SPAN = "1.5m"
 
 # The whole macro's operating point needs a hint for the regulator and the load bias.
 NODESET = ".nodeset v({p}v2v)=2.0 v({p}pbias)=1.0 v({p}xreg.gate)=2.6 v({p}hold)=0"
@@ -188,8 +189,8 @@ def powerup_deck():
         lines += [
             "delete all",
             f"stop after {POWERUP_STEPS}",
-            "tran 10u 1.5m 0 10u",
-            "let stopped = stopped + (time[length(time) - 1] lt 1.5m - 1n)",
+            f"tran 10u {POWERUP_SPAN} 0 10u",
+            f"let stopped = stopped + (time[length(time) - 1] lt {POWERUP_SPAN} - 1n)",
         ]
         for r, c, sl, cell in link_nodes("xdut.xarray."):
             lines.append(f"let vdiff = abs(v({sl}) - v({cell}))")
@@ -200,7 +201,7 @@ def powerup_deck():
         "if stopped = 0",
         "  print i_link_max_ua",
         "else",
-        "  echo powerup: a transient ended before 1.5 ms so there is no figure",
+        "  echo powerup: a transient ended early so there is no figure",
         "end",
         ".endc",
         ".end",

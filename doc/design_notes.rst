@@ -61,6 +61,12 @@ KLU in every whole-macro testbench
         - 16 to 27
         - 10.2
 
+Power-up at the slow corner
+   With VDDD first, the power-up run at slow takes about 2,000 time points at about 0.3 CPU seconds each, eight times the cost of a point with VDD first, while the VDD side of the macro sits unbiased for 1 ms, and it stops with 'timestep too small' at 1.032 ms, just after VDD finishes its ramp (clean-clone CI run of commit a5c5151 and ``signoff sim`` with KLU, 2026-12-24). Before KLU the same run passed signoff's 30-minute limit. Each power-up transient is now limited to 3,000 time points, and one that ends early, at the limit or at a stall, prints no figure. The stall itself is not cured, so the row stays open at slow.
+
+Bit errors from a failed measurement
+   The readback at sf and 2.0 V failed its operating point, and its deck still printed 0 bit errors, because every ``let`` on a failed measurement did nothing and the sum kept its starting 0 (``signoff sim`` of design/long.toml, 2026-12-24). signoff rejected the run for its error messages, but the figure itself was wrong. The count now starts at the number of checks and each good bit takes one off, and the access testbench sets each figure to a failing value before it computes it.
+
 Link model as a Verilog-A device
    The B-source link model was suspected of the whole-macro stalls, so the link is now a Verilog-A device compiled by OpenVAF (``cells/efuse_link.va``), with an internal count node, tanh steps of bounded argument and exact derivatives. The self-sustaining part of the count gave it a second stable DC state (blown), and Newton could land an intact link there. The count is now held at zero during the operating point, and an operating point with 10 mA forced into a link gives 0.75 V (intact). The efuse testbench holds the model to four rows of its own at every corner.
 
@@ -71,7 +77,7 @@ Runt strobe at the end of a read
    A saved whole-macro run at typical (schematic, scratch folder, 2026-12-24) showed a second strobe pulse of about 1 ns as RD fell. pcg empties the strobe-width capacitor before the delay capacitor, so endb rises while late is still high, and the output latches reopen while the bit lines are being reset. They captured the right bit in that run, but the race is real. Making the strobe an AND3 of late, endb and read removed it, but then the idle testbench's operating point failed every ngspice fallback with NaN at typical. The strobe-width capacitor is now emptied by lateb rather than pcg, so it can only empty once the delay node has passed the threshold and late is on its way down. In the access testbench at typical, 2.3 V and 85 C (schematic, ``signoff sim`` and a hand copy of its deck that measures the strobe, 2026-12-24), the strobe reached 1.22 V in the 20 ns after each RD fall with the old gate and stays below 0.3 mV with the new one, the access time is 89.8 ns, and the idle testbench gives 15.74 uA as before. The access testbench now prints the strobe level after each read for the own row strobe_after_read.
 
 Cost of the whole-macro reads
-   At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run cost 16 to 27 CPU minutes at typical with ngspice's own solver and costs about 10 with KLU (18 at slow), and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, a stretch row. Runs of both at every corner outside CI (2026-12-24) are listed with their figures in signoff/pending.
+   An early pvr run stalled after 14 CPU minutes at typical while it was still loading the data latches, so the testbench now starts with its latches loaded. At trtol=1 one read of the whole macro at 3.3 V takes about 1,000 accepted and 400 rejected time points at about 50 ms each. The program-verify-read testbench needs nine reads from three operating points (only four rows can hold one weak link each, and resuming a transient after altering links failed to converge), so one run cost 16 to 27 CPU minutes at typical with ngspice's own solver and costs about 10 with KLU (18 at slow), and its rows need 50 runs. The testbench therefore runs by ``make long BENCH=pvr`` and not in the sign-off run, and so does the readback at 2.0 V, a stretch row. Runs of both at every corner outside CI (2026-12-24) are listed with their figures in signoff/pending.
 
 Crossings
    ``make crossings`` first named a testbench that does not exist and asked for one mismatch sample, which ``signoff sim`` refuses, and the link model's testbench cannot run there because it has no supply. With those mended it ran on 2026-12-24 (doc/crossings.rst names the commits), and the reg runs, made before KLU, took most of its time. Every row met at every crossing except two cases. The idle current at ff, 85 C and 3.3 V is 25.96 uA, where the specification gives 20 uA at typical only, because the regulator's bias current grows at the fast corner. The reg run at ff with wcs passives, 3.6 V and -40 C failed its operating point. Both stay listed in signoff/pending.
@@ -84,9 +90,6 @@ Program testbench with the real read rail
 
 Verify of a blow to 20 kohm
    The first whole-macro runs at fast, fs and sf read all four bytes back right but failed all four verifies, PFb low. The link model blew to its default 20 kohm, which normal read takes as a 1 (flip near 9 kohm) and program-verify-read rightly takes as a weak blow (flip near 35 kohm). The macro testbench now blows its links to 100 kohm, a good blow, and the weak-blow case stays with the program-verify-read testbench.
-
-Cost of the program-verify-read testbench
-   One run of the whole macro through nine program-verify-reads, with the lighter simulator settings, stalled after 14 CPU minutes at typical, still loading the data latches at 0.79 us. Its two rows need 50 runs, several times the CI budget even for runs that finish. Each pvr run is held to 2 minutes for now, so its rows stay open until the macro simulates faster (the control block alone holds 766 of the 1,328 transistors).
 
 Operating points of the loops and sense testbenches
    The clean-clone sign-off run of 2026-12-23 found two operating points that failed every fallback of ngspice: the bl_bias loop state of the loops testbench at sf, and mismatch sample 7 of the sense testbench at slow and -40 C. A ``.nodeset`` on the load bias (and, in sense, on the regulator) fixed both; the sense sample printed the same figures as a run by hand that allowed more Newton iterations instead (itl2 of 50 in place of 20).
@@ -137,7 +140,7 @@ Sense testbench as repeated operating points
    Each cold operating point took 1,000 to 5,000 iterations with the regulator in the circuit. Continuing a paused transient gave decisions up to 10 % off, because the weak sense inverter needs more than 150 ns to settle near its trip. The testbench now pauses a dummy DC sweep at every point, changes the links and resumes, so each step starts from the last solution.
 
 Cost of the sense testbench
-   The sense testbench costs 75 to 105 CPU seconds a run, and its rows need 100 runs, about half of the sign-off. In a hand rerun of the typical, -40 C run (sample 1, 2026-12-24), 11 of its 17 sweep points failed Newton and fell back on gmin stepping, which ngspice starts from a cleared solution, so each fallback cost as much as the cold point (900 to 1,100 iterations, about 90 % of the 11,298 in the run). At typical the failing solves went to NaN where a sense inverter started a point mid-swing. Walking each link to its new value in steps sized by the inverter's swing removed all but two fallbacks and gave the same figures for all 20 typical runs at about 20 s a run. At slow and fs, -40 C, every resumed point failed Newton even with nothing altered, and two runs of the stepped version passed 15 CPU minutes, so it was not adopted. KLU changed one column's flip by 1 % through a point that ended off the rails, and no itl2, gminfactor, pivoting or gshunt setting reduced the fallbacks.
+   The sense testbench costs 75 to 105 CPU seconds a run, and its rows need 100 runs, about 99 of the 176 CPU minutes of the clean-clone CI run of commit a5c5151. In a hand rerun of the typical, -40 C run (sample 1, 2026-12-24), 11 of its 17 sweep points failed Newton and fell back on gmin stepping, which ngspice starts from a cleared solution, so each fallback cost as much as the cold point (900 to 1,100 iterations, about 90 % of the 11,298 in the run). At typical the failing solves went to NaN where a sense inverter started a point mid-swing. Walking each link to its new value in steps sized by the inverter's swing removed all but two fallbacks and gave the same figures for all 20 typical runs at about 20 s a run. At slow and fs, -40 C, every resumed point failed Newton even with nothing altered, and two runs of the stepped version passed 15 CPU minutes, so it was not adopted. KLU changed one column's flip by 1 % through a point that ended off the rails, and no itl2, gminfactor, pivoting or gshunt setting reduced the fallbacks.
 
 Control and drivers
 -------------------

@@ -111,3 +111,14 @@ def test_bit_errors_count_wrong_and_missing_bits():
     missing = {name: value for name, value in values.items() if name != "dout2_5"}
     assert count_errors(deck, missing) == 1
     assert count_errors(deck, {}) == 32
+
+
+@pytest.mark.parametrize("figure, failing", [("t_access_ns", 200), ("strobe_after_read_v", 0.2)])
+def test_access_figures_fail_where_a_measurement_failed(figure, failing):
+    lines = bench.access_deck().splitlines()
+    prints = [index for index, line in enumerate(lines) if line == f"print {figure}"]
+    assert len(prints) == (8 if figure == "t_access_ns" else 2)
+    for index in prints:
+        sentinel = re.fullmatch(rf"let {figure} = ([0-9.e+]+)", lines[index - 2])
+        assert sentinel and float(sentinel.group(1)) > failing
+        assert lines[index - 1].startswith(f"let {figure} = ") and lines[index - 1] != lines[index - 2]

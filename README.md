@@ -27,7 +27,7 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 The array is drawn (a gdstk script places the kit's devices, with each link drawn as the kit's rsil), and it passes DRC, LVS and extraction in its own configuration, `signoff/fuse_array.toml`. Every testbench that holds the array simulates the extracted netlist with each rsil swapped back to the link model, so every figure below marked "extracted array" comes from the extracted array inside a macro whose other blocks are schematics. The runs are named in the last column:
 
-- "CI run" is the `.ci/run` made in a fresh clone of commit a5c5151 ("Bit errors counted down from every check") on 2026-12-24, with an empty HOME. The fuse_array configuration ended SIGNOFF PASS in 24 s. The trimlink configuration ended SIGNOFF OPEN after 1,892 s of wall time and 10,541 s of CPU time (176 CPU minutes) on 8 cores. The commit after it changes only `signoff/pending`, this file and the design notes and review.
+- "CI run" is the `.ci/run` made in a fresh clone of commit a5c5151 ("Bit errors counted down from every check") on 2026-12-24, with an empty HOME. The fuse_array configuration ended SIGNOFF PASS in 24 s. The trimlink configuration ended SIGNOFF OPEN after 1,892 s of wall time and 10,541 s of CPU time (176 CPU minutes) on 8 cores. The later commits change documents, the open items, and how the access and power-up testbenches report a failed measurement, not the circuits or any figure.
 - "long" is a `signoff sim design/long.toml` run, outside CI, of a testbench that is too long for the sign-off run, made on 2026-12-24 with the circuits of the CI run.
 - "crossings" is the `make crossings` run that `doc/crossings.rst` names.
 
