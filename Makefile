@@ -2,7 +2,8 @@ CONFIG := signoff/trimlink.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all generated macro bench test pytest signoff tables crossings long clean gds links layout-png
+.PHONY: all generated macro bench test pytest signoff tables crossings long clean gds links layout-png \
+	sequencer flow datasheet-plots yield
 
 all: generated
 
@@ -53,6 +54,27 @@ macro: generated
 # One bench at typical: make bench BENCH=sense
 bench: generated
 	signoff sim $(CONFIG) $(BENCH) --corner typical
+
+# Sequencer testbench and reset test in Icarus
+sequencer:
+	$(PYTHON) benches/sequencer.py
+
+# Sequencer through the stock OpenROAD flow, both timing corners
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# Fuse-distribution yield from the model testbench at every corner
+yield: generated
+	rm -rf build/yield
+	for corner in typical slow fast sf fs; do \
+	    signoff sim $(CONFIG) model --corner $$corner --out build/yield/$$corner -j 1 || exit 1; \
+	done
+	$(PYTHON) model/yield_sweep.py build/yield \
+	    --source "make yield of commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
+
+# Datasheet plots from the logs of the last sign-off run
+datasheet-plots:
+	$(PYTHON) design/plot_datasheet.py build/signoff/trimlink --output doc
 
 tables:
 	$(PYTHON) design/tables.py gmid hv_nmos --length 1

@@ -1,9 +1,8 @@
 trimlink sense: normal-read and program-verify-read flip resistance of each column
 
 * read path on row 0, preset blown
-* The operating point needs a hint for the regulator and the load bias; without it one
-* mismatch sample at slow and -40 C failed every fallback of ngspice.
-.nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)=1.0 v(xblbias.vr)=0.8 v(xblbias.vt)=0.8 v(xreg.gate)=2.6
+* No .nodeset: ngspice applies it again at every resume of the sweep, so each resumed
+* point started from the hint instead of the last solution and failed Newton.
 xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 hold v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 xblbias pbias ib_blb v2v vdd 0 bl_bias
@@ -78,11 +77,20 @@ xload7 dn7 d7 vddd 0 sg13g2_inv_1
 * A cold operating point of the read path takes about a thousand iterations, so the steps
 * are the points of one DC sweep of a dummy source instead. The sweep pauses after every
 * point, the links are altered, and the next point starts from the last solution.
-* On steps where sense inverters flip, Newton from the last point often fails with the
-* regulator on V2V, so it is made to give up early and fall back on coarse gmin steps. This
-* changes the effort, not the result.
-option noopiter itl2=20 gminfactor=10
-save d0 d1 d2 d3 d4 d5 d6 d7 vddd count
+* When Newton fails on a point, ngspice clears the solution and runs gmin stepping from
+* zero, which costs as much as the cold point. Newton fails when a sense inverter starts
+* a point mid-swing: its gain of a few thousand turns a small bit-line step into a jump of
+* tens of volts on s, and the solution goes to NaN. So each link walks to its new value in
+* sub-steps, 1e-4 in log(R) doubling while its inverter is mid-swing, 0.5 % within 5 % of
+* its trip and 4 to 8 % away from it, with the trip predicted from the bit line against
+* the replica trip vt. Only the cold point and the load switch then need gmin steps.
+option noopiter itl2=20 gminfactor=3
+* A point that fails gmin and source stepping ends the run instead of going on to
+* ngspice's transient operating point, which is not a DC solution and costs minutes.
+optran 0 1 1 0 10u 0
+save d0 d1 d2 d3 d4 d5 d6 d7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7
++ xdout.s0 xdout.s1 xdout.s2 xdout.s3 xdout.s4 xdout.s5 xdout.s6 xdout.s7
++ xblbias.vt v2v vddd count
 let steps = 8
 let point = 1
 let target = 0
@@ -97,11 +105,41 @@ let r_verify = vector(8)
 let valid_normal = vector(8)
 let valid_verify = vector(8)
 
+* sub-step sizes, in log(R)
+let fine = 0.005
+let coarse = 0.04
+let window = 0.05
+let first = 1e-4
+let link = vector(8)
+let link = 0 * link + 20e3
+let left = vector(8)
+let bitline = vector(8)
+let sense = vector(8)
+let swing = vector(8)
+let ramp = vector(8)
+let ramp = 0 * ramp + first
+let limit = vector(8)
+let cap = vector(8)
+let long = vector(8)
+let move = vector(8)
+
 * cold point
 stop when v(count) > 0.5
-dc vcount 0 100 1
+dc vcount 0 5000 1
 let last = length(v(vddd)) - 1
 let level = v(vddd)[last]
+
+* does Newton survive a resume
+* If a resumed point fails Newton even with nothing altered, each sub-step would cost a
+* cold start. A resume with nothing altered tells: gmin stepping from zero repeats the
+* cold point bit for bit, while Newton moves it by a few 1e-10. Where it fails, every link
+* jumps straight to its mid.
+let point = 2
+delete all
+stop when v(count) > 1.5
+resume
+let walk = abs(v(v2v)[2] - v(v2v)[0]) + abs(v(bl0)[2] - v(bl0)[0]) + abs(v(bl7)[2] - v(bl7)[0])
+let walk = walk gt 0
 
 * bisection, weak load then strong load
 let mode = 0
@@ -110,8 +148,10 @@ while mode lt 2
     let lo = 0 * lo + 5e3
     let hi = 0 * hi + 60e3
   else
-    alter vldw dc = 0
-    alter vlds dc = level
+    if walk = 0
+      alter vldw dc = 0
+      alter vlds dc = level
+    end
     let lo = 0 * lo + 1.8e3
     let hi = 0 * hi + 28e3
   end
@@ -120,19 +160,77 @@ while mode lt 2
   let step = 0
   while step lt steps
     let mid = sqrt(lo * hi)
-    alter @r.xarray.xf_0_0.rb[resistance] = mid[0]
-    alter @r.xarray.xf_0_1.rb[resistance] = mid[1]
-    alter @r.xarray.xf_0_2.rb[resistance] = mid[2]
-    alter @r.xarray.xf_0_3.rb[resistance] = mid[3]
-    alter @r.xarray.xf_0_4.rb[resistance] = mid[4]
-    alter @r.xarray.xf_0_5.rb[resistance] = mid[5]
-    alter @r.xarray.xf_0_6.rb[resistance] = mid[6]
-    alter @r.xarray.xf_0_7.rb[resistance] = mid[7]
-    let point = point + 1
-    let target = point - 0.5
-    delete all
-    stop when v(count) > $&target
-    resume
+
+    * walk every link to mid
+    let left = ln(mid / link)
+    while vecmax(abs(left)) gt 1e-12
+      let last = length(v(vddd)) - 1
+      let bitline[0] = v(bl0)[last]
+      let bitline[1] = v(bl1)[last]
+      let bitline[2] = v(bl2)[last]
+      let bitline[3] = v(bl3)[last]
+      let bitline[4] = v(bl4)[last]
+      let bitline[5] = v(bl5)[last]
+      let bitline[6] = v(bl6)[last]
+      let bitline[7] = v(bl7)[last]
+      let sense[0] = v(xdout.s0)[last]
+      let sense[1] = v(xdout.s1)[last]
+      let sense[2] = v(xdout.s2)[last]
+      let sense[3] = v(xdout.s3)[last]
+      let sense[4] = v(xdout.s4)[last]
+      let sense[5] = v(xdout.s5)[last]
+      let sense[6] = v(xdout.s6)[last]
+      let sense[7] = v(xdout.s7)[last]
+
+      * distance to the trip, bit line taken as proportional to R
+      let limit = abs(ln(bitline / v(xblbias.vt)[last])) - window
+      let limit = (limit lt fine) * fine + (limit ge fine) * limit
+      let cap = coarse + coarse * (bitline lt 0.9 * v(xblbias.vt)[last])
+      let limit = (limit gt cap) * cap + (limit le cap) * limit
+
+      * inverters mid-swing
+      let swing = (sense gt 0.1 * v(v2v)[last]) * (sense lt 0.9 * v(v2v)[last])
+      let limit = swing * ((ramp lt limit) * ramp + (ramp ge limit) * limit) + (1 - swing) * limit
+      let ramp = swing * 2 * ramp + (1 - swing) * first
+      let limit = walk * limit + (1 - walk) * 100
+
+      let long = abs(left) gt limit
+      let move = long * limit * ((left gt 0) - (left lt 0))
+      let link = (1 - long) * mid + long * link * exp(move)
+      let left = ln(mid / link)
+      alter @r.xarray.xf_0_0.rb[resistance] = link[0]
+      alter @r.xarray.xf_0_1.rb[resistance] = link[1]
+      alter @r.xarray.xf_0_2.rb[resistance] = link[2]
+      alter @r.xarray.xf_0_3.rb[resistance] = link[3]
+      alter @r.xarray.xf_0_4.rb[resistance] = link[4]
+      alter @r.xarray.xf_0_5.rb[resistance] = link[5]
+      alter @r.xarray.xf_0_6.rb[resistance] = link[6]
+      alter @r.xarray.xf_0_7.rb[resistance] = link[7]
+      let point = point + 1
+      let target = point - 0.5
+      delete all
+      stop when v(count) > $&target
+      resume
+    end
+
+    * strong load in, weak load out
+    * The switch is made at the first normal-read mid, where every bit line sits well under
+    * its trip. Made at the last verify level, it put the bit lines near V2V and cost three
+    * more gmin fallbacks.
+    if mode = 1
+      if step = 0
+        if walk = 1
+          alter vldw dc = 0
+          alter vlds dc = level
+          let point = point + 1
+          let target = point - 0.5
+          delete all
+          stop when v(count) > $&target
+          resume
+        end
+      end
+    end
+
     let last = length(v(vddd)) - 1
     let half = 0.5 * v(vddd)[last]
     let hit[0] = v(d0)[last] gt half

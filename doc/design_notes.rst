@@ -140,7 +140,7 @@ Sense testbench as repeated operating points
    Each cold operating point took 1,000 to 5,000 iterations with the regulator in the circuit. Continuing a paused transient gave decisions up to 10 % off, because the weak sense inverter needs more than 150 ns to settle near its trip. The testbench now pauses a dummy DC sweep at every point, changes the links and resumes, so each step starts from the last solution.
 
 Cost of the sense testbench
-   The sense testbench costs 75 to 105 CPU seconds a run, and its rows need 100 runs, about 99 of the 176 CPU minutes of the clean-clone CI run of commit a5c5151. In a hand rerun of the typical, -40 C run (sample 1, 2026-12-24), 11 of its 17 sweep points failed Newton and fell back on gmin stepping, which ngspice starts from a cleared solution, so each fallback cost as much as the cold point (900 to 1,100 iterations, about 90 % of the 11,298 in the run). At typical the failing solves went to NaN where a sense inverter started a point mid-swing. Walking each link to its new value in steps sized by the inverter's swing removed all but two fallbacks and gave the same figures for all 20 typical runs at about 20 s a run. At slow and fs, -40 C, every resumed point failed Newton even with nothing altered, and two runs of the stepped version passed 15 CPU minutes, so it was not adopted. KLU changed one column's flip by 1 % through a point that ended off the rails, and no itl2, gminfactor, pivoting or gshunt setting reduced the fallbacks.
+   The sense testbench cost 75 to 105 CPU seconds a run, and its rows need 100 runs, about 99 of the 176 CPU minutes of the clean-clone CI run of commit a5c5151. Most of its sweep points failed Newton and fell back on gmin stepping from a cleared solution, which costs as much as the cold point. Two causes were found. A sense inverter that starts a point mid-swing sends Newton to NaN, so each link now walks to its new value in sub-steps sized by the inverter's swing. And the deck's .nodeset, which had been added for one cold point at slow, -40 C, was applied again by ngspice at every resume of the sweep, so every resumed point started from the hint and failed, even with nothing altered (a hand rerun of the slow, -40 C deck with resumes only). Without the .nodeset and with the walk, the 100 runs took 2,520 CPU seconds, 42 minutes, with 8 to 129 s a run, and gave the same figures as the CI run of commit a5c5151 in 98 runs (``signoff sim`` of the sense testbench at every corner and sample, 2026-12-24). Sample 10 at sf, -40 C, which had failed, now passes. Sample 1 at fs, -40 C fails gmin and source stepping at its 195th point, where ngspice then ran its transient operating point for more than 5 CPU minutes, so the deck now turns that fallback off and the run ends there (``optran`` with a zero step). KLU stopped the sweep at its 16th point and is not used.
 
 Control and drivers
 -------------------

@@ -66,7 +66,7 @@ The plan was reviewed before any circuit was designed, by reviewers who had only
      - A link blown only to 10 kohm draws about 0.3 mA on a retry, far below i_blow, so a retry does not finish it.
      - minor
      - The sequencer reports such a bit as failed after one retry.
-     - sequencer bench, not built yet
+     - sequencer bench: a 10 kohm partial blow fails twice and is reported failed (row sequencer_bench)
    * - R12
      - A 2 ns SL edge drives about 60 uA of displacement current through each unselected link of the row.
      - minor
