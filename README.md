@@ -27,11 +27,9 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
 
 The array is drawn (a gdstk script places the kit's devices, with each link drawn as the kit's rsil), and it passes DRC, LVS and extraction in its own configuration, `signoff/fuse_array.toml`. Every testbench that holds the array simulates the extracted netlist with each rsil swapped back to the link model, so every figure below marked "extracted array" comes from the extracted array inside a macro whose other blocks are schematics. The runs are named in the last column:
 
-- "CI run" is the `.ci/run` made in a fresh clone of commit a5c5151 ("Bit errors counted down from every check") on 2026-12-24, with an empty HOME. The fuse_array configuration ended SIGNOFF PASS in 24 s. The trimlink configuration ended SIGNOFF OPEN after 1,892 s of wall time and 10,541 s of CPU time (176 CPU minutes) on 8 cores. The later commits change documents, the open items, and how the access and power-up testbenches report a failed measurement, not the circuits or any figure.
+- "CI run" is the `.ci/run` made in a fresh clone of commit 4663340 ("Error model, program-and-verify sequencer with its flow, datasheet; sense sweep without .nodeset") on 2026-12-24, with an empty HOME. It ended with exit status 0 after 1,785 s of wall time on 8 cores. The fuse_array configuration ended SIGNOFF PASS in 28 s. The trimlink configuration ended SIGNOFF OPEN after 1,738 s of wall time and 9,197 s of CPU time (153 CPU minutes), and all three planted faults were caught. Every figure that the earlier CI run of commit a5c5151 also made came out the same.
 - "long" is a `signoff sim design/long.toml` run, outside CI, of a testbench that is too long for the sign-off run, made on 2026-12-24 with the circuits of the CI run.
 - "crossings" is the `make crossings` run that `doc/crossings.rst` names.
-- "sense" is a `signoff sim` of the sense testbench at every corner and sample, made on 2026-12-24 with the testbench that no longer carries a .nodeset (design notes, Cost of the sense testbench).
-- "model" is the model testbench's `signoff sim` at each corner, and "sequencer" the `signoff sim` of the sequencer and flow benches, both on 2026-12-24 with the files of this release.
 
 | Row | Limit | Result | Conditions | From | Run |
 |---|---|---|---|---|---|
@@ -43,7 +41,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | reg_startup | 20 us or less | 0.11 to 8.79 us | five corners | extracted array | CI run |
 | bias_startup, load_bias_startup (own) | 20 us or less | 0.86 to 1.51 us, 0.83 to 10.63 us | five corners | extracted array | CI run |
 | read_current | 100 uA or less | 64.9 to 91.0 uA | five corners, -40 and 85 C | extracted array | CI run |
-| read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 6.84 to 10.17 kohm, 3.43 to 4.60; sample 1 at fs, -40 C failed its operating point at one sweep point | five corners, -40 and 85 C, 10 samples | extracted array | sense |
+| read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 6.84 to 10.17 kohm, 3.43 to 4.60; sample 1 at fs, -40 C failed its operating point at one sweep point | five corners, -40 and 85 C, 10 samples | extracted array | CI run |
 | access_time | 200 ns or less | 110.7 ns | slow, 2.3 V, 85 C | extracted array | CI run |
 | strobe_after_read (own) | 0.2 V or less | 0.18 mV | slow, 2.3 V, 85 C | extracted array | CI run |
 | v2v_read_strobe (own) | 1.8 to 2.2 V | 1.856 to 2.059 V | five corners, -40 and 85 C | extracted array | CI run |
@@ -55,14 +53,14 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | powerup_link_current (own) | 100 uA or less | 0.36 uA at typical, 0.17 uA at fast; slow stopped at 1.03 ms | three corners | extracted array | CI run |
 | stress_vgs, stress_vds (own) | 3.6 V or less | 3.678 V, 3.687 V, unmet | fast | extracted array | CI run |
 | link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.079 t_blow at 1.1 i_blow, r_blown within 0.08 %, r_intact 75 ohm | five corners | link model alone | CI run |
-| model_agreement | 15 % or less | 0.08 to 0.59 % | five corners | model against one column of the extracted array | model |
-| model_sense_ratio (own) | 2 or more | 3.88 to 4.06 | five corners | model, from schematic blocks and the extracted array | model |
-| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL with a behavioural macro model | sequencer |
-| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, 0 violations | 38.05, 0.35, 39.07 and 0.12 ns; 0 violations | 50 ns clock, 5 % derate | routed sequencer | sequencer |
+| model_agreement | 15 % or less | 0.08 to 0.59 % | five corners | model against one column of the extracted array | CI run |
+| model_sense_ratio (own) | 2 or more | 3.88 to 4.06 | five corners | model, from schematic blocks and the extracted array | CI run |
+| sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL with a behavioural macro model | CI run |
+| flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, 0 violations | 38.05, 0.35, 39.07 and 0.12 ns; 0 violations | 50 ns clock, 5 % derate | routed sequencer | CI run |
 
 At the crossings of the specification's ranges (doc/crossings.rst), every row met except two cases, which are listed in `signoff/pending`: the idle current at ff, 85 C and 3.3 V is 25.96 uA, and one reg run failed its operating point.
 
-The CI run above took 176 CPU minutes against a budget of 150. The sense testbench took about 99 of them, because most of its sweep points fell back on gmin stepping from a cleared solution. Without the .nodeset that ngspice applied again at every resumed point, and with each link walked to its new value, its 100 runs take about 42 CPU minutes (design notes, Cost of the sense testbench). The model, sequencer and flow benches add about 5 CPU minutes. The power-up run at slow still takes about 13 CPU minutes before it stops, over the 10-minute limit for one run (design notes, Power-up at the slow corner). The whole macro still does not simulate to the end: every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only outside the sign-off run, at about 10 and 3 CPU minutes a run. The open items are listed in `signoff/pending`.
+The sign-off does not quite meet its run budget. The whole CI run took 9,188 CPU seconds (153 CPU minutes) against 150, and 30 minutes of wall time on 8 cores. The sense testbench now takes about 44 CPU minutes for its 100 runs, against 99 in the CI run of commit a5c5151, because the .nodeset that ngspice applied again at every resumed point is gone and each link walks to its new value (design notes, Cost of the sense testbench). The model, sequencer and flow benches take about 4 CPU minutes. The power-up testbench takes about 21 CPU minutes, 14 of them in the run at slow, which stops at a stall and is over the 10-minute limit for one run (design notes, Power-up at the slow corner). The whole macro still does not simulate to the end: every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only outside the sign-off run, at about 10 and 3 CPU minutes a run. The open items are listed in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the model is in `doc/yield.rst`.
 
