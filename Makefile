@@ -70,7 +70,7 @@ yield: generated
 	    signoff sim $(CONFIG) model --corner $$corner --out build/yield/$$corner -j 1 || exit 1; \
 	done
 	$(PYTHON) model/yield_sweep.py build/yield \
-	    --source "make yield of commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
+	    --source "make yield of commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d), schematic blocks with the extracted array"
 
 # Datasheet plots from the logs of the last sign-off run
 datasheet-plots:
