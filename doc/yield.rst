@@ -2,7 +2,7 @@ Fuse-distribution yield
 =======================
 
 We run the read-path model over a log-normal population of blown links, with a median of
-50 kohm and a spread of 0.5 in ln(R). The flip resistances are those of make yield of commit 727b2bd, 2026-12-24.
+50 kohm and a spread of 0.5 in ln(R). The flip resistances are those of make yield of commit 7506c73, 2026-12-24, schematic blocks with the extracted array.
 
 A link passes program-verify-read when it lies above the verify flip of the corner where it is
 programmed. It then reads right when it also lies above the highest normal-read flip of the five
