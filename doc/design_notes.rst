@@ -192,7 +192,7 @@ Model testbench cost
    The first model testbench ran six decks, each from a cold operating point of the regulator and load bias, and took 29 to 64 CPU seconds a corner. The loads, the replica trip and the reference current now come from one DC sweep of a deck that holds two dout_buffer copies (strong and weak on), so a corner takes 15 to 23 CPU seconds (``signoff sim`` of the model testbench at each corner, 2026-12-24).
 
 SL stage in the flip equation
-   The plan's flip equation, V_T over the load current less R_MN2, left out the SL stage, which carries the read current of all eight columns and drops 50 to 80 mV at the flip. The stage's drop is now in the equation, and R_MN2 is interpolated from a sweep of the link, because it rises steeply as MN2 nears saturation.
+   The read-path budget's flip equation (the architecture, Budgets), V_T over the load current less R_MN2, left out the SL stage, which carries the read current of all eight columns and drops 50 to 80 mV at the flip. The stage's drop is now in the equation, and R_MN2 is interpolated from a sweep of the link, because it rises steeply as MN2 nears saturation.
 
 A strong mirror with half its units stays inside read_flip
    With the strong load built of 8 units instead of 16, normal read flips at 18.5 to 21.1 kohm at typical, still inside the 2 to 25 kohm of read_flip, and the model follows the faulty load, so model_agreement stays below 0.4 %. The sensing ratio falls to about 1.7 at every corner. The project's own row model_sense_ratio holds the model's ratio to the limit of sense_ratio and catches this slip in one short run per corner.
