@@ -60,7 +60,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 
 At the crossings of the specification's ranges (doc/crossings.rst), every row met except two cases, which are listed in `signoff/pending`: the idle current at ff, 85 C and 3.3 V is 25.96 uA, and one reg run failed its operating point.
 
-The sign-off does not quite meet its run budget. The whole CI run took 9,188 CPU seconds (153 CPU minutes) against 150, and 30 minutes of wall time on 8 cores. The sense testbench now takes about 44 CPU minutes for its 100 runs, against 99 in the CI run of commit a5c5151, because the .nodeset that ngspice applied again at every resumed point is gone and each link walks to its new value (design notes, Cost of the sense testbench). The model, sequencer and flow benches take about 4 CPU minutes. The power-up testbench takes about 21 CPU minutes, 14 of them in the run at slow, which stops at a stall and is over the 10-minute limit for one run (design notes, Power-up at the slow corner). The whole macro still does not simulate to the end: every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only outside the sign-off run, at about 10 and 3 CPU minutes a run. The open items are listed in `signoff/pending`.
+The sign-off sits at its run budget. The whole CI run took 9,188 CPU seconds (153 CPU minutes) against 150, and 30 minutes of wall time on 8 cores. A second clean-clone `.ci/run` of commit c3de0c5, which differs from 4663340 only in documents, the open items and the yield target, took 8,390 CPU seconds (140 CPU minutes) and 1,698 s of wall time, with the same verdicts and exit status 0, so the same work varies by about 10 % between runs on this machine. The sense testbench now takes about 44 CPU minutes for its 100 runs, against 99 in the CI run of commit a5c5151, because the .nodeset that ngspice applied again at every resumed point is gone and each link walks to its new value (design notes, Cost of the sense testbench). The model, sequencer and flow benches take about 4 CPU minutes. The power-up testbench takes about 21 CPU minutes, 14 of them in the run at slow, which stops at a stall and is over the 10-minute limit for one run (design notes, Power-up at the slow corner). The whole macro still does not simulate to the end: every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only outside the sign-off run, at about 10 and 3 CPU minutes a run. The open items are listed in `signoff/pending`.
 
 The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the model is in `doc/yield.rst`.
 
