@@ -115,14 +115,14 @@ Timing
      - the access-time limit; the sequencer holds RD for 250 ns
    * - access time, RD to DOUT
      - 110.7 ns at slow, 2.3 V, 85 C
-     - limit 200 ns, extracted array with schematic periphery, CI run
+     - limit 200 ns, extracted array with schematic periphery, clean-clone CI run of commit 7e20a4d
    * - A and TM_EN stable
      - while RD is high
      -
 
 A read is self-timed from the rising edge of RD: the bit lines are held at 0 V, then the word line and the selected pull-up turn on, and the sense inverters are latched a fixed delay later.
 
-The supplies may come up in either order. Until VDDD is present, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first, or VDDD fall, without blowing a link. The largest link current during power-up with PGM and DIN high is 0.36 uA at typical and 0.17 uA at fast (schematic, CI run). It was not measured at slow, where the run stops early (see ``signoff/pending``).
+The supplies may come up in either order. Until VDDD is present, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first, or VDDD fall, without blowing a link. The largest link current during power-up with PGM and DIN high is 0.36 uA at typical and 0.17 uA at fast (extracted array, clean-clone CI run of commit 7e20a4d). It was not measured at slow, where the run stops early (see ``signoff/pending``).
 
 Programming a byte
 ------------------
@@ -222,17 +222,17 @@ All figures come from the clean-clone CI run of commit 7e20a4d (2026-12-24), eac
      - 10 mA or more
      - 14.34 mA, and 19.30 mA at fast, 3.47 V, 85 C
      - slow, 3.13 V, 85 C
-     - schematic
+     - schematic array
    * - current in an unselected link
      - 1 uA or less
      - 0.014 uA
      - fast, 3.47 V, 85 C
-     - schematic
+     - schematic array
    * - standby current, VDD plus VDDD
      - 20 uA or less
      - 15.74 uA
      - typical, 3.3 V, idle
-     - schematic
+     - extracted
    * - PFb after PVR of a 10 kohm link
      - 0.1 of VDDD or less
      - 3.3e-6 of VDDD or less

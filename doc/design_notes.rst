@@ -140,7 +140,7 @@ Sense testbench as repeated operating points
    Each cold operating point took 1,000 to 5,000 iterations with the regulator in the circuit. Continuing a paused transient gave decisions up to 10 % off, because the weak sense inverter needs more than 150 ns to settle near its trip. The testbench now pauses a dummy DC sweep at every point, changes the links and resumes, so each step starts from the last solution.
 
 Cost of the sense testbench
-   The sense testbench cost 75 to 105 CPU seconds a run, and its rows need 100 runs, about 99 of the 176 CPU minutes of the clean-clone CI run of commit a5c5151. Most of its sweep points failed Newton and fell back on gmin stepping from a cleared solution, which costs as much as the cold point. Two causes were found. A sense inverter that starts a point mid-swing sends Newton to NaN, so each link now walks to its new value in sub-steps sized by the inverter's swing. And the deck's .nodeset, which had been added for one cold point at slow, -40 C, was applied again by ngspice at every resume of the sweep, so every resumed point started from the hint and failed, even with nothing altered (a hand rerun of the slow, -40 C deck with resumes only). Without the .nodeset and with the walk, the 100 runs took 2,520 CPU seconds, 42 minutes, with 8 to 129 s a run, and gave the same figures as the CI run of commit a5c5151 in 98 runs (``signoff sim`` of the sense testbench at every corner and sample, 2026-12-24). Sample 10 at sf, -40 C, which had failed, now passes. Sample 1 at fs, -40 C fails gmin and source stepping at its 195th point, where ngspice then ran its transient operating point for more than 5 CPU minutes, so the deck now turns that fallback off and the run ends there (``optran`` with a zero step). In the clean-clone CI run of commit 4663340 the 100 runs took about 44 CPU minutes. KLU stopped the sweep at its 16th point and is not used.
+   The sense testbench cost 75 to 105 CPU seconds a run, and its rows need 100 runs, about 99 of the 176 CPU minutes of the clean-clone CI run of commit a5c5151. Most of its sweep points failed Newton and fell back on gmin stepping from a cleared solution, which costs as much as the cold point. Two causes were found. A sense inverter that starts a point mid-swing sends Newton to NaN, so each link now walks to its new value in sub-steps sized by the inverter's swing. And the deck's .nodeset, which had been added for one cold point at slow, -40 C, was applied again by ngspice at every resume of the sweep, so every resumed point started from the hint and failed, even with nothing altered (a hand rerun of the slow, -40 C deck with resumes only). Without the .nodeset and with the walk, the 100 runs took 2,520 CPU seconds, 42 minutes, with 8 to 129 s a run, and gave the same figures as the CI run of commit a5c5151 in 98 runs (``signoff sim`` of the sense testbench at every corner and sample, 2026-12-24). Sample 10 at sf, -40 C, which had failed, now passes. Sample 1 at fs, -40 C fails gmin and source stepping at its 195th point, where ngspice then ran its transient operating point for more than 5 CPU minutes, so the deck now turns that fallback off and the run ends there (``optran`` with a zero step). In the clean-clone CI run of commit 4663340 the 100 runs took about 44 CPU minutes. KLU stopped the sweep at its 16th point and is not used. A transient version, with a 300 ns settling time after each alter, cost half as much but gave 7.06 kohm for every column at slow, -40 C, against 9.0 to 9.6 kohm from DC, because the loads had not settled, so it was dropped.
 
 Control and drivers
 -------------------
@@ -199,3 +199,6 @@ A strong mirror with half its units stays inside read_flip
 
 Icarus and unknown values
    In Icarus Verilog 13, ``$isunknown`` on a concatenation reported unknown values where there were none, so the reset test reduces the outputs with XOR and compares the result with x.
+
+Sequencer figures not read
+   The sequencer testbenches print sequencer.failures and sequencer.unknown_outputs, and the first bench passed those lines on as printed. signoff names a command's figures after the bench itself and skips a printed name that holds a dot, so both rows came out as not measured (``signoff sim`` of the sequencer bench, 2026-12-24). The bench now prints failures and unknown_outputs, and a test checks those names.
