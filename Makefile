@@ -2,8 +2,8 @@ CONFIG := signoff/trimlink.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON ?= python3
 
-.PHONY: all generated macro bench test pytest signoff tables crossings long clean gds links layout-png \
-	sequencer flow datasheet-plots yield
+.PHONY: all generated macro bench test pytest signoff tables crossings clean gds links layout-png \
+	sequencer flow datasheet-plots yield function
 
 all: generated
 
@@ -14,13 +14,26 @@ generated: build/efuse.osdi cells/fuse_array.spice benches/macro.sp benches/read
 cells/fuse_array.spice: design/make_array.py
 	$(PYTHON) design/make_array.py
 
+# Newton-limited copy of the kit's PSP103, for the stand-in runs outside the sign-off
+PSP103_SOURCE = $(PDK_ROOT)/ihp-sg13g2/libs.tech/verilog-a/psp103
+
+build/psp103_limited.osdi: design/psp103_limiting.patch
+	rm -rf build/psp103_limited
+	mkdir -p build/psp103_limited
+	cp $(PSP103_SOURCE)/*.va $(PSP103_SOURCE)/*.include build/psp103_limited/
+	patch -s -d build/psp103_limited -p1 < $<
+	openvaf build/psp103_limited/psp103.va -o $@
+
 # Link model, loaded by every simulation through [spice] osdi
 build/efuse.osdi: cells/efuse_link.va
 	mkdir -p build
 	openvaf $< -o $@
 
-benches/macro.sp benches/readback.sp benches/pvr.sp benches/access.sp benches/stress.sp &: design/make_macro_bench.py
+benches/macro.sp benches/readback.sp benches/access.sp benches/stress.sp &: design/make_macro_bench.py
 	$(PYTHON) design/make_macro_bench.py
+
+benches/pvr.sp: design/make_pvr_bench.py design/make_macro_bench.py
+	$(PYTHON) design/make_pvr_bench.py
 
 benches/prog.sp benches/powerup.sp &: design/make_power_benches.py
 	$(PYTHON) design/make_power_benches.py
@@ -82,9 +95,17 @@ tables:
 	$(PYTHON) design/tables.py switch hv_nmos --length 0.6 --corner ss --temp 85
 	$(PYTHON) design/tables.py switch hv_pmos --length 0.5 --corner ss --temp 85
 
-# A testbench too long for the sign-off run: make long BENCH=pvr
-long: generated
-	signoff sim design/long.toml $(BENCH) --corner typical
+# Whole macro at every corner with the Newton-limited copy of the kit's PSP103, outside the
+# sign-off, then its bit errors as a table. Each run takes about 20 CPU minutes.
+FUNCTION_CORNERS := typical,slow,fast,sf,fs
+
+function: generated build/psp103_limited.osdi
+	rm -rf build/function
+	@status=0; \
+	signoff sim design/standin.toml function --corner $(FUNCTION_CORNERS) -j $(JOBS) \
+	    --out build/function || status=1; \
+	$(PYTHON) design/function_table.py build/function/spec/function --corners $(FUNCTION_CORNERS) || status=1; \
+	exit $$status
 
 # Each block's shortest testbench once at every crossing of the specification's ranges, with
 # two mismatch samples where a row takes samples. The link model's testbench has no supply
@@ -102,7 +123,7 @@ crossings: generated
 	$(PYTHON) design/crossings_table.py build/crossings --output doc/crossings.rst \
 	    --run "make crossings of commit $$(git rev-parse --short HEAD), $$(date -u +%Y-%m-%d)"
 
-pytest:
+pytest: build/psp103_limited.osdi
 	$(PYTHON) -m pytest -q tests
 
 # Every configuration in signoff/, each with its wall time and the CPU time of all its runs

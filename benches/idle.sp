@@ -43,7 +43,7 @@ xload7 n7 dout7 vddd 0 sg13g2_inv_1
 xloadp np pfb vddd 0 sg13g2_inv_1
 
 * The operating point of the whole macro needs a hint for the regulator and the load bias.
-.nodeset v(xdut.v2v)=2.0 v(xdut.pbias)=1.0 v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
+.nodeset v(xdut.v2v)=2.0 v(xdut.pbias)={vdd - 1.0} v(xdut.xreg.gate)=2.6 v(xdut.hold)=0
 
 * At its default tolerances ngspice stalls at some read strobes with 'timestep too small'.
 * The 1e12 ohm shunt on every node adds 1 pA/V, far below device leakage.

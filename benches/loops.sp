@@ -3,7 +3,7 @@ Loop stability of the V2V regulator: phase margin in each loop state
 * sides is the loop gain exactly. The wire estimate rwfb is opened and the probe
 * source carries the DC path, so each state keeps its own operating point.
 
-.param rd_on=0 load_on=0 bleed_off=0
+.param load_on=0
 
 * supplies and reference
 vdd vdd_s 0 {vdd}
@@ -15,8 +15,6 @@ vref vref_s 0 1.0
 rvref vref_s vref 1k
 
 * logic inputs through 1 kohm
-vrd rd_s 0 {rd_on*vddd}
-rrd rd_s rden 1k
 vt0 t0_s 0 0
 rt0 t0_s trim0 1k
 vt1 t1_s 0 0
@@ -24,23 +22,20 @@ rt1 t1_s trim1 1k
 
 * regulator and its bias
 xbias ibreg ibblb vdd vss bias
-xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss hold v2v_reg
+xreg vref v2v trim0 trim1 ibreg vddd vdd vss v2v_reg
 * VDDD is up, so the monitor output sits low
 rhold vss hold 1k
 * The bl_bias state's operating point failed at sf without the hint on the load bias.
-.nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)=1.0 v(xblbias.vr)=0.8 v(xblbias.vt)=0.8
-
-* Forces the bleed latch off for the boost tail, the last microsecond of the
-* read window after the bleed has ended
-ibleedoff xreg.lb2 vss {bleed_off*100u}
+.nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)={vdd - 1.0} v(xblbias.vr)=0.8 v(xblbias.vt)=0.8
 
 * read path
 * The load bias, the output buffer and row 0 of the array, as in a full-row read of a blank
 * row. lds switches the strong loads on, so each of the eight intact links carries its read
-* current, about 70 uA. With lds low the same blocks are the idle load.
+* current, about 70 uA, from VDD, while V2V holds word line 0 and the sense inverters. With
+* lds low the same blocks are the idle load.
 xblbias pbias ibblb v2v vdd vss bl_bias
 xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7
-+ pcg lds ldw hold pbias v2v vddd vss dout_buffer
++ pcg lds ldw hold pbias v2v vdd vddd vss dout_buffer
 xarray slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 v2v rwl1 rwl2 rwl3
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd vss vss fuse_array
 
@@ -79,12 +74,11 @@ vinjb xblbias.sense xblbias.vr dc 0 ac 0
 
 .control
 * one block a loop state; a further loop appends its own block
-alterparam rd_on = 0
 alterparam load_on = 0
 reset
 alter @r.xreg.rwfb[resistance] = 1e12
 op
-echo state idle: boost off, idle load
+echo state idle: loads off
 print v(v2v) v(xreg.gate)
 ac dec 40 10 1e9
 let loop = -v(xreg.fb) / v(xreg.fbs)
@@ -95,12 +89,11 @@ meas ac phase_cross find loop_phase at = f_cross
 let phase_margin_deg = 180 + 180 / pi * phase_cross
 print phase_margin_deg
 
-alterparam rd_on = 1
 alterparam load_on = 1
 reset
 alter @r.xreg.rwfb[resistance] = 1e12
 op
-echo state full_boost: boost on, full-row load
+echo state full_row: strong loads on, full-row read
 print v(v2v) v(xreg.gate)
 print v(bl0) v(pbias)
 ac dec 40 10 1e9
@@ -112,42 +105,7 @@ meas ac phase_cross find loop_phase at = f_cross
 let phase_margin_deg = 180 + 180 / pi * phase_cross
 print phase_margin_deg
 
-alterparam rd_on = 1
 alterparam load_on = 0
-reset
-alter @r.xreg.rwfb[resistance] = 1e12
-op
-echo state light_boost: boost on, bleed and idle load only
-print v(v2v) v(xreg.gate)
-ac dec 40 10 1e9
-let loop = -v(xreg.fb) / v(xreg.fbs)
-let loop_db = vdb(loop)
-let loop_phase = cph(loop)
-meas ac f_cross when loop_db = 0
-meas ac phase_cross find loop_phase at = f_cross
-let phase_margin_deg = 180 + 180 / pi * phase_cross
-print phase_margin_deg
-
-alterparam rd_on = 1
-alterparam load_on = 0
-alterparam bleed_off = 1
-reset
-alter @r.xreg.rwfb[resistance] = 1e12
-op
-echo state boost_tail: boost on, bleed off, idle load
-print v(v2v) v(xreg.gate)
-ac dec 40 10 1e9
-let loop = -v(xreg.fb) / v(xreg.fbs)
-let loop_db = vdb(loop)
-let loop_phase = cph(loop)
-meas ac f_cross when loop_db = 0
-meas ac phase_cross find loop_phase at = f_cross
-let phase_margin_deg = 180 + 180 / pi * phase_cross
-print phase_margin_deg
-
-alterparam rd_on = 0
-alterparam load_on = 0
-alterparam bleed_off = 0
 reset
 alter @r.xreg.rwfb[resistance] = 1e12
 alter @r.xblbias.rwsense[resistance] = 1e12

@@ -25,10 +25,9 @@ vvref vref_src 0 1.0
 rvref vref_src vref 1k
 
 * read rail and load bias
-* The regulator's read window stays closed, as in the sense testbench: it only adds boost
-* and bleed, which move V2V by well under 1 mV in DC.
-.nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)=1.0 v(xblbias.vr)=0.8 v(xblbias.vt)=0.8 v(xreg.gate)=2.6
-xreg vref v2v low low low ib_reg vddd vdd 0 low v2v_reg
+.nodeset v(v2v)=2.0 v(xreg.fb)=1.0 v(pbias)={{vdd - 1.0}} v(xblbias.vr)=0.8 v(xblbias.vt)=0.8
++ v(xreg.gate)={{vdd - 0.7}}
+xreg vref v2v low low ib_reg vddd vdd 0 v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 xblbias pbias ib_blb v2v vdd 0 bl_bias
 
@@ -48,9 +47,9 @@ LOADS_DECK = """trimlink model: bit-line loads and sense inverter
 * The weak copy reads its current through vweak, so one sweep and one cold operating point
 * serve both loads.
 xstrong bl0 blrest blrest blrest blrest blrest blrest blrest d0 d1 d2 d3 d4 d5 d6 d7
-+ low lds low low pbias v2v vddd 0 dout_buffer
++ low lds low low pbias v2v vdd vddd 0 dout_buffer
 xweak wbl0 blrest blrest blrest blrest blrest blrest blrest wd0 wd1 wd2 wd3 wd4 wd5 wd6 wd7
-+ low low lds low pbias v2v vddd 0 dout_buffer
++ low low lds low pbias v2v vdd vddd 0 dout_buffer
 vbl0 bl0 0 {intact}
 vweak bl0 wbl0 0
 vblrest blrest 0 {intact}
@@ -133,7 +132,7 @@ COLUMN_DECK = """trimlink model: normal-read flip of column 0 on transistors
 """ + SUPPLIES + """
 * read path of row 0, column 0 blown, the other links intact
 xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7
-+ low lds low low pbias v2v vddd 0 dout_buffer
++ low lds low low pbias v2v vdd vddd 0 dout_buffer
 xarray slhigh slhigh slhigh slhigh slhigh slhigh slhigh slhigh v2v low low low
 + low low low low low low low low bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 0 fuse_array row0=1
 

@@ -17,7 +17,6 @@ rvref vref_src vref 1k
 * control outputs through 1 kohm, macro idle
 vlow low 0 0
 vhigh high 0 {vddd}
-rrd low rden 1k
 rlds low lds 1k
 rpcg high pcg 1k
 rldw low ldw 1k
@@ -43,12 +42,13 @@ rpd7 low pd7 1k
 
 * read rail and bias
 xbias ibreg ibblb vdd vss bias
-xreg vref v2v trim0 trim1 rden ibreg vddd vdd vss hold v2v_reg
+xreg vref v2v trim0 trim1 ibreg vddd vdd vss v2v_reg
 xmonitor hold vddd vdd vss vddd_monitor
 
 * read path
+.include $ROOT/cells/row_driver.spice
 xblbias pbias ibblb v2v vdd vss bl_bias
-xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold pbias v2v vddd vss
+xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold pbias v2v vdd vddd vss
 + dout_buffer
 xrow slsel0 slsel1 slsel2 slsel3 prog rwsel0 rwsel1 rwsel2 rwsel3 hold
 + slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 rwl0 rwl1 rwl2 rwl3 v2v vdd vddd vss row_driver
@@ -63,7 +63,6 @@ xload5 n5 d5 vddd vss sg13g2_inv_1
 xload6 n6 d6 vddd vss sg13g2_inv_1
 xload7 n7 d7 vddd vss sg13g2_inv_1
 
-* The boosted states still fall back to ngspice's transient operating point at typical.
 * As in the whole-macro testbenches, ngspice stalls on the read-path nodes without these.
 .option method=gear rshunt=1e12 abstol=1e-10 klu
 

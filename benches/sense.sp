@@ -3,11 +3,11 @@ trimlink sense: normal-read and program-verify-read flip resistance of each colu
 * read path on row 0, preset blown
 * No .nodeset: ngspice applies it again at every resume of the sweep, so each resumed
 * point started from the hint instead of the last solution and failed Newton.
-xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 hold v2v_reg
+xreg vref v2v trim0 trim1 ib_reg vddd vdd 0 v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 xblbias pbias ib_blb v2v vdd 0 bl_bias
 xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7
-+ pcg lds ldw hold pbias v2v vddd 0 dout_buffer
++ pcg lds ldw hold pbias v2v vdd vddd 0 dout_buffer
 xarray slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 v2v rwl1 rwl2 rwl3
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 0 fuse_array row0=255
 
@@ -21,16 +21,13 @@ rvref vref_src vref 1k
 
 * read inputs, trim 00
 * Word line 0 is tied to V2V, the other word lines and every PD are low, and every SL
-* stage pulls its source line to 0 V. The regulator's read window (rden) stays closed: it
-* only raises the OTA bias and adds the bleed, which move V2V by well under 1 mV in DC, and
-* the boosted regulator's operating point takes a thousand more iterations.
+* stage pulls its source line to 0 V.
 vlow low 0 0
 vslhigh slhigh 0 {vdd}
 vlds lds_src 0 0
 vldw ldw_src 0 {vddd}
 rtrim0 low trim0 1k
 rtrim1 low trim1 1k
-rrden low rden 1k
 rpcg low pcg 1k
 rlds lds_src lds 1k
 rldw ldw_src ldw 1k

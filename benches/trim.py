@@ -26,9 +26,7 @@ vss vss 0 0
 vref vref_s 0 1.0
 rvref vref_s vref 1k
 
-* logic inputs through 1 kohm, macro idle
-vrd rd_s 0 0
-rrd rd_s rden 1k
+* logic inputs through 1 kohm
 vt0 t0_s 0 {{code0*vddd}}
 rt0 t0_s trim0 1k
 vt1 t1_s 0 {{code1*vddd}}
@@ -36,13 +34,11 @@ rt1 t1_s trim1 1k
 
 * regulator and its bias
 xbias ib ib_blb vdd vss bias
-xreg vref v2v trim0 trim1 rden ib vddd vdd vss hold v2v_reg
-* VDDD is up, so the monitor output sits low
-rhold vss hold 1k
+xreg vref v2v trim0 trim1 ib vddd vdd vss v2v_reg
 
-* idle loads: the 4 uA reference of the bit-line load mirrors, and the second bias output
-xmlref pbias pbias v2v v2v sg13_hv_pmos w=2u l=1u as=0.6p ad=0.6p ps=4.6u pd=4.6u
-xrlref pbias vss vss rppd w=1u l=1150u b=0
+* idle loads: the replica sense inverter of bl_bias, and the second bias output
+xmnrep vt vt vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
+xmprep vt vt v2v v2v sg13_hv_pmos w=1u l=8u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 xmblb ib_blb ib_blb vss vss sg13_hv_nmos w=1u l=4u as=0.3p ad=0.3p ps=2.6u pd=2.6u
 
 .control

@@ -5,7 +5,7 @@ module efuse_link(a, b);
     inout a, b;
     electrical a, b;
 
-    // blow count, 0 intact and about 1.1 once blown
+    // blow count, 0 intact, 1.0 a full count, about 1.19 once blown
     electrical count;
 
     parameter real r_intact = 75 from (0:inf);
@@ -14,16 +14,23 @@ module efuse_link(a, b);
     parameter real blow_current = 8m from (0:inf);
     parameter real blow_time = 0.5u from (0:inf);
 
+    // Cooling time of the link, which sets how fast a count that fell short decays. The link
+    // loses its heat through the field oxide around it, and in oxide (diffusivity near
+    // 0.9 um^2/us) heat spreads about 1.3 um in 2 us, a few times the oxide's thickness, so
+    // the link is back near the substrate temperature within a few of these. A pulse that
+    // falls short then leaves less than 1 % of its count after 10 us.
+    parameter real cool_time = 2u from (0:inf);
+
     // step widths
     // The current step is 2 % of the blow current, so 0.9 and 1.1 times it sit 5 widths away.
-    // The timer steps are 1 % of a full count, about 5 ns of a 0.5 us blow.
+    // The count steps are 1 % of a full count, about 5 ns of a 0.5 us blow.
     parameter real current_width = 0.02 from (0:inf);
     parameter real timer_width = 0.01 from (0:inf);
 
-    // scale of the timer node's equation, so its currents sit far above abstol
+    // scale of the count node's equation, so its currents sit far above abstol
     parameter real timer_scale = 1m from (0:inf);
 
-    real g_blown, g_extra, opened, current, over, latch, run, top, leak;
+    real g_blown, g_extra, opened, current, over, latch, run, top, cool, leak;
 
     // smooth step from 0 to 1
     // The argument is clamped to +-40, where tanh is 1 to double precision. A Newton step that
@@ -42,23 +49,32 @@ module efuse_link(a, b);
         g_extra = 1 / r_intact - g_blown;
 
         // Smooth steps of bounded argument, so every derivative is exact and finite.
+        // The link opens between counts of 1.01 and 1.09, so it carries its full current
+        // until the count has latched. At 1.0 its conductance is within 0.01 % of intact.
         if (blown)
             opened = 1;
         else
-            opened = smooth_step((V(count) - 1.0) / (2 * timer_width));
+            opened = smooth_step((V(count) - 1.05) / timer_width);
 
         I(a, b) <+ V(a, b) * g_extra * (1 - opened);
 
-        // The timer counts the present link current, so a blown link with the program
-        // voltage across it does not count on. Its square keeps the step smooth at zero.
+        // The count follows the present link current, so a blown link with the program
+        // voltage across it does not count on. The square keeps the step smooth at zero.
         current = V(a, b) * (g_blown + g_extra * (1 - opened));
         over = smooth_step((current * current - blow_current * blow_current)
                            / (2 * current_width * blow_current * blow_current));
 
-        // Past 0.97 the timer runs on by itself, because the current falls as the link opens.
-        latch = smooth_step((V(count) - 0.97) / timer_width);
+        // Only a full count latches. Past 1.0 the count runs on to its top by itself,
+        // because the current falls below blow_current as the link opens. The latch is
+        // centred one step above 1.0, so that with the cooling against it a count runs on
+        // only from about 1.0 (0.995 to 1.003 for blow times of 0.1 to 0.5 us).
+        latch = smooth_step((V(count) - 1.0 - timer_width) / timer_width);
         run = 1 - (1 - over) * (1 - latch);
-        top = smooth_step((1.1 - V(count)) / timer_width);
+        top = smooth_step((1.16 - V(count)) / timer_width);
+
+        // Below the blow current and short of the latch, the count decays with the
+        // cooling time.
+        cool = (1 - run) * V(count) * blow_time / cool_time;
 
         // A leak of a thousandth of the count rate holds a blown count just below its top.
         leak = 1e-3 * V(count);
@@ -68,6 +84,6 @@ module efuse_link(a, b);
         if (analysis("static"))
             I(count) <+ timer_scale * V(count);
         else
-            I(count) <+ timer_scale * (blow_time * ddt(V(count)) - run * top + leak);
+            I(count) <+ timer_scale * (blow_time * ddt(V(count)) - run * top + cool + leak);
     end
 endmodule

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Writes the whole-macro testbenches: macro (program, verify, read back), readback (read a
-preset pattern), pvr (program-verify-read of weak and good blows), access (read timing) and
-stress (device voltages while reading at vdd and programming at vprog)."""
+preset pattern), access (read timing) and stress (device voltages while reading at vdd and
+programming at vprog)."""
 
 import pathlib
 import sys
@@ -24,17 +24,7 @@ READ_WIDTH = 300e-9
 SAMPLE_AFTER = 280e-9
 READ_GAP = 200e-9
 START = 1.0e-6
-PVR_START = 0.2e-6
-PVR_SETUP = 10e-9
-PVR_SAMPLE_AFTER = 190e-9
-PVR_READ_WIDTH = 200e-9
-PVR_READ_GAP = 50e-9
-PVR_END_AFTER = 5e-9
 SUPPLY_STEP = 1.0e-6
-
-# Weak column of each row read in the three program-verify-read transients, None for the byte
-# of good blows. Nine reads need three operating points, since only four rows can be set up.
-PVR_GROUPS = [[0, 1, 2, 3], [4, 5, 6, None], [7]]
 
 # Time steps. TSTEP only sets the print grid; TMAX is the longest step the integrator may take
 # while nothing switches, and the edges set the step wherever something does. A 5 ns TMAX
@@ -69,12 +59,23 @@ class Waves:
         return f"v{name} {name}_src 0 pwl({pairs})\nr{name} {name}_src {name} 1k"
 
 
+def latch_writes(latches, byte):
+    """Columns that a byte pulses: all eight for the first byte, whose latches start unknown,
+    and after that each column that blows or whose data latch must change. A latch that is
+    already right keeps its value, so the verify also shows that the latches hold between
+    bytes, and every pulse with DIN = 0 clears a latch that the byte before had set."""
+    if latches is None:
+        return list(range(8))
+    return [column for column in range(8) if (byte >> column) & 1 or ((latches ^ byte) >> column) & 1]
+
+
 def program_and_read(waves):
     """Returns the sample list [(time, kind, row, expected)] and the end time."""
     samples = []
     t = START
+    latches = None
     for row, byte in enumerate(PATTERN):
-        for column in range(8):
+        for column in latch_writes(latches, byte):
             bit = (byte >> column) & 1
             waves.address(t, row, column)
             waves.set("din", t, bit)
@@ -82,6 +83,7 @@ def program_and_read(waves):
             t += SETUP + (BLOW_PULSE if bit else LATCH_PULSE)
             waves.set("pgm", t, 0)
             t += PULSE_GAP
+        latches = byte
         waves.set("din", t, 0)
         waves.set("tm_en", t, 1)
         waves.set("rd", t + SETUP, 1)
@@ -167,9 +169,68 @@ rrstb rstb_src rstb 1k
 
 * The operating point of the whole macro needs a hint for the regulator and the load bias.
 * The pass gate sits about 0.8 V below VDD, and at VDD = 2.0 V the regulator is in dropout.
-.nodeset v(xdut.v2v)={{min(2.0, vdd - 0.01)}} v(xdut.pbias)=1.0 v(xdut.xreg.gate)={{vdd - 0.8}} v(xdut.hold)=0
+* {start} is the level of VDD at the operating point.
+.nodeset v(xdut.v2v)={{min(2.0, {start} - 0.01)}} v(xdut.pbias)={{{start} - 1.0}} v(xdut.xreg.gate)={{{start} - 0.8}} v(xdut.hold)=0
 {options}
 """
+
+# The blocks of a read only. column_decode, sl_driver, pd_driver and vddd_monitor take no
+# part in one, so the testbench holds their outputs at the levels they keep while VDDD is up
+# and PGM is low: no data-latch write, every SL stage pulling its line to VSS, every PD and
+# hold low. {data} is the data_latch instance where the compare takes part, or its outputs
+# held low where it does not.
+READ_DUT = """\
+xmode pgm rd tm_en rstb a3 a4 prog read pcg lds ldw
++ slsel0 slsel1 slsel2 slsel3 rwsel0 rwsel1 rwsel2 rwsel3 vddd 0 mode_decode
+xtimer read pcg strobe vddd 0 read_timer
+{data}
+xoutput d0 d1 d2 d3 d4 d5 d6 d7 strobe rstb tm_en
++ data0 data1 data2 data3 data4 data5 data6 data7
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb vddd 0 output_latch
+xwl rwsel0 rwsel1 rwsel2 rwsel3 hold rwl0 rwl1 rwl2 rwl3 v2v vddd 0 wordline_driver
+xarray slhigh slhigh slhigh slhigh slhigh slhigh slhigh slhigh rwl0 rwl1 rwl2 rwl3
++ low low low low low low low low bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 0 fuse_array {params}
+xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold pbias v2v vdd vddd 0 dout_buffer
+xblbias pbias ib_blb v2v vdd 0 bl_bias
+xreg vref v2v trim0 trim1 ib_reg vddd vdd 0 v2v_reg
+xbias ib_reg ib_blb vdd 0 bias
+
+* supplies and reference
+* Each supply comes through 1 ohm with 100 pF of the chip's supply grid.
+vvddd vddd_src 0 {{vddd}}
+rvddd vddd_src vddd 1
+cvddd vddd 0 100p
+cvdd vdd 0 100p
+vvref vref_src 0 1.0
+rvref vref_src vref 1k
+vtrim0 trim0 0 0
+vtrim1 trim1 0 0
+vrstb rstb_src 0 {{vddd}}
+rrstb rstb_src rstb 1k
+
+* levels of the blocks left out
+vlow low_src 0 0
+rlow low_src low 1k
+rhold low_src hold 1k
+vslhigh slhigh_src 0 {{vdd}}
+rslhigh slhigh_src slhigh 1k
+
+* output loads, one standard-cell input and wire each
+{loads}
+
+* The pass gate sits about 0.8 V below VDD, and at VDD = 2.0 V the regulator is in dropout.
+* With RD low the strong switch gates are off; without that hint the operating point of one
+* mismatch sample of the program-verify-read testbench at typical failed every fallback.
+.nodeset v(v2v)={{min(2.0, vdd - 0.01)}} v(pbias)={{vdd - 1.0}} v(xreg.gate)={{vdd - 0.8}}
++ v(xdout.gs)=0 v(xdout.gsb)={{vdd}} v(xdout.gsr)={{vdd}}
+{options}
+"""
+
+DATA_LATCH = """xdata din low low low low low low low low rstb
++ data0 data1 data2 data3 data4 data5 data6 data7 vddd 0 data_latch"""
+NO_DATA_LATCH = "* data latches left out, their outputs held low\n" + "\n".join(
+    f"rdata{c} low data{c} 1k" for c in range(8))
+
 
 # Gear with a tight truncation-error tolerance (ngspice's default trtol is 7). Looser settings
 # stopped with 'timestep too small' where a read timer's RC node (tdelay, or twidth at the
@@ -179,11 +240,12 @@ rrstb rstb_src rstb 1k
 # KLU factors the 9,859-equation matrix about 15 times faster than ngspice's own solver.
 OPTIONS = ".option method=gear trtol=1 klu"
 
-# The macro testbench stops with 'timestep too small' under every setting tried, trtol=1 and
-# a 1 ns maximum step included, where a slow RC node (the read timer, or the regulator's hold
-# node that ends the boost) crosses a gate's threshold. KLU and reltol 1e-3 take it as far as
-# the other settings at a fifth of their cost, so its runs end within minutes.
-MACRO_OPTIONS = ".option method=gear reltol=1e-3 klu"
+# The macro testbench runs at reltol 1e-3, a fifth of the cost of trtol=1 at reltol 1e-4. There
+# ngspice's truncation-error test passes a one-step jump of any charge below about 30 x trtol x
+# reltol x chgtol, 2e-15 C with the default chgtol, which is more than a standard-cell latch
+# node holds, so output and data latches flipped between strobes. chgtol=1e-16 brings that
+# floor to 2e-17 C, near the 3e-17 C of the other whole-macro decks.
+MACRO_OPTIONS = ".option method=gear reltol=1e-3 chgtol=1e-16 klu"
 
 
 def loads():
@@ -206,14 +268,15 @@ def save(*nodes):
 DOUT = [f"dout{c}" for c in range(8)]
 
 
-def deck(title, notes, params, options, supply, waves, tran, control):
-    """A whole-macro testbench around the DUT, the host inputs and a control block."""
+def deck(title, notes, params, options, supply, waves, tran, control, dut=None, start="vdd"):
+    """A testbench around the whole macro (or dut), the host inputs and a control block; start
+    is the parameter that VDD holds at the operating point."""
     return "\n".join([
         title,
         "* Generated by design/make_macro_bench.py; edit the generator, not this file.",
         *notes,
         "",
-        DUT.format(params=params, loads=loads(), options=options),
+        (dut or DUT).format(params=params, loads=loads(), options=options, start=start),
         supply,
         "",
         "* host inputs",
@@ -237,67 +300,17 @@ def macro_deck():
     return deck("trimlink whole-macro testbench: program a pattern at vprog, verify each byte, read back at vdd",
                 ["* The links blow to 100 kohm, a good blow that passes program-verify-read."],
                 "r_blown=100k", MACRO_OPTIONS, supply, waves, tran(end) + "\n" + save("vddd", "pfb", *DOUT),
-                ["run", measurements(samples)])
+                ["run", measurements(samples)], start="vprog")
 
 
 def readback_deck():
     waves = Waves()
     samples, end = read_only(waves)
     params = " ".join(f"row{row}={byte}" for row, byte in enumerate(READ_PATTERN))
-    return deck("trimlink readback testbench: read a preset pattern at vdd", [], params, OPTIONS,
-                "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, tran(end) + "\n" + save("vddd", *DOUT),
-                ["run", measurements(samples)])
-
-
-def pvr_deck():
-    """Nine program-verify-reads in three transients, with the data latches loaded with ones.
-
-    Every row is preset to 0xFF at 50 kohm. In each transient, some rows get one link altered
-    to 10 kohm, and a row left alone gives the byte of good blows.
-    """
-    waves = Waves()
-    t = PVR_START
-    waves.set("tm_en", t, 1)
-    samples = []
-    for row in range(4):
-        waves.address(t, row, 0)
-        waves.set("rd", t + PVR_SETUP, 1)
-        samples.append(t + PVR_SETUP + PVR_SAMPLE_AFTER)
-        t += PVR_SETUP + PVR_READ_WIDTH
-        waves.set("rd", t, 0)
-        t += PVR_READ_GAP
-
-    # Each transient starts from its own operating point. Pausing one transient to alter the
-    # links and resuming it failed to converge on the first step after the change.
-    control = []
-    for group in PVR_GROUPS:
-        control.append("")
-        for row in range(4):
-            weak = group[row] if row < len(group) else None
-            control += [f"alter @r.xdut.xarray.xf_{row}_{column}.rb[resistance] = {'10k' if column == weak else '50k'}"
-                        for column in range(8)]
-        control.append(tran(samples[len(group) - 1] + PVR_END_AFTER, card=False))
-        for row, weak in enumerate(group):
-            name = f"{row}_{'good' if weak is None else weak}"
-            figure = "pfb_50k_level" if weak is None else "pfb_10k_level"
-            at = f"at={samples[row] * 1e9:.3f}n"
-            control += [
-                f"meas tran pfb{name} find v(pfb) {at}",
-                f"meas tran vddd{name} find v(vddd) {at}",
-                f"let {figure} = pfb{name} / vddd{name}",
-                f"print {figure}",
-            ]
-
-    # Every PGM pulse writes its column's data latch, so the latches start loaded instead of
-    # being written by eight pulses that take no part in the figure.
-    latches = ["* data latches loaded with ones"]
-    for columns in (range(4), range(4, 8)):
-        latches.append(".ic " + " ".join(f"v(xdut.xcontrol.xdata{c}.qint)={{vddd}} v(xdut.xcontrol.xdata{c}.qint_b)=0"
-                                         for c in columns))
-    params = "r_blown=50k " + " ".join(f"row{row}=255" for row in range(4))
-    return deck("trimlink program-verify-read testbench: links blown only to 10 kohm, then a byte at 50 kohm",
-                latches, params, OPTIONS, "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves,
-                save("vddd", "pfb"), control[1:])
+    dut = READ_DUT.replace("{data}", NO_DATA_LATCH)
+    return deck("trimlink readback testbench: read a preset pattern at vdd, read blocks only", [], params,
+                OPTIONS, "vvdd vdd_src 0 {vdd}\nrvdd vdd_src vdd 1", waves, tran(end) + "\n" + save("vddd", *DOUT),
+                ["run", measurements(samples)], dut)
 
 
 # figures that the access testbench prints where a measurement failed
@@ -387,8 +400,7 @@ def stress_deck():
 
 
 def main() -> int:
-    decks = {"macro": macro_deck(), "readback": readback_deck(), "pvr": pvr_deck(),
-             "access": access_deck(), "stress": stress_deck()}
+    decks = {"macro": macro_deck(), "readback": readback_deck(), "access": access_deck(), "stress": stress_deck()}
     for name, text in decks.items():
         (ROOT / "benches" / f"{name}.sp").write_text(text)
     return 0

@@ -20,13 +20,15 @@ POWERUP_STEPS = 3000
 POWERUP_SPAN = "1.5m"
 
 # The whole macro's operating point needs a hint for the regulator and the load bias.
-NODESET = ".nodeset v({p}v2v)=2.0 v({p}pbias)=1.0 v({p}xreg.gate)=2.6 v({p}hold)=0"
+NODESET = ".nodeset v({p}v2v)=2.0 v({p}pbias)={{vdd - 1.0}} v({p}xreg.gate)=2.6 v({p}hold)=0"
 
 PROG_BLOCKS_TEMPLATE = """\
 * blocks, as in the top level but with the cell source rail brought out
+.include $ROOT/cells/control.spice
+.include $ROOT/cells/row_driver.spice
 xcontrol a0 a1 a2 a3 a4 din pgm rd tm_en rstb d0 d1 d2 d3 d4 d5 d6 d7
 + slsel0 slsel1 slsel2 slsel3 prog rwsel0 rwsel1 rwsel2 rwsel3
-+ pdsel0 pdsel1 pdsel2 pdsel3 pdsel4 pdsel5 pdsel6 pdsel7 pcg lds ldw rden
++ pdsel0 pdsel1 pdsel2 pdsel3 pdsel4 pdsel5 pdsel6 pdsel7 pcg lds ldw
 + dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 pfb vddd 0 control
 xmonitor hold vddd vdd 0 vddd_monitor
 xrow slsel0 slsel1 slsel2 slsel3 prog rwsel0 rwsel1 rwsel2 rwsel3 hold
@@ -37,9 +39,9 @@ xpd pdsel0 pdsel1 pdsel2 pdsel3 pdsel4 pdsel5 pdsel6 pdsel7 hold
 xarray slpb0 slpb1 slpb2 slpb3 slnd0 slnd1 slnd2 slnd3 rwl0 rwl1 rwl2 rwl3
 + pd0 pd1 pd2 pd3 pd4 pd5 pd6 pd7 bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 vdd 0 vssa fuse_array
 + r_intact=%d t_blow=1
-xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold pbias v2v vddd 0 dout_buffer
+xdout bl0 bl1 bl2 bl3 bl4 bl5 bl6 bl7 d0 d1 d2 d3 d4 d5 d6 d7 pcg lds ldw hold pbias v2v vdd vddd 0 dout_buffer
 xblbias pbias ib_blb v2v vdd 0 bl_bias
-xreg vref v2v trim0 trim1 rden ib_reg vddd vdd 0 hold v2v_reg
+xreg vref v2v trim0 trim1 ib_reg vddd vdd 0 v2v_reg
 xbias ib_reg ib_blb vdd 0 bias
 
 * The unselected-link figure depends on ground drop, so the cells' source rail returns

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
-"""Turns the extracted fuse array into the netlist that the macro simulates, with each rsil link an efuse."""
+"""Turns the extracted fuse array into the netlist that the macro simulates, with each rsil link an
+efuse and the drawn fingers of MN1 and the SL stages merged back into one instance each."""
 
 import argparse
 import pathlib
@@ -13,6 +14,21 @@ PARAMETERS = "+ r_intact=75 r_blown=20k t_blow=0.5u row0=0 row1=0 row2=0 row3=0"
 
 SL_NET = re.compile(r"sl_(\d+)$")
 CELL_NET = re.compile(r"n_(\d+)_(\d+)$")
+
+KIT_MOS = re.compile(r"sg13_(hv_nmos|hv_pmos|lv_\w+)$")
+
+# Devices whose fingers are merged, by their gate net
+# Every finger extracts as its own instance, and each one costs load time at every time step.
+# Fingers of one device share all four nodes, so only their summed current reaches the circuit,
+# and the split of mismatch between fingers takes no part in any figure. The kit scales each
+# instance's mismatch as 1/sqrt(m*w*l) with one draw, so a merged device keeps the sigma of the
+# whole device. MN1 (gate pd) is off in every read and takes part only in the program figures,
+# and the SL PMOS (gate slpb) conducts only while programming. Neither has a mismatch row. The
+# SL NMOS (gate slnd) returns the read current of all eight columns of its row, so its mismatch
+# moves every flip of the row together, as one device. MN2 (gate rwl) is one finger a cell and
+# its mismatch sets its own column's flip, so it and any other device are left as extracted.
+MERGED_GATES = re.compile(r"(pd|slpb|slnd)\d+$")
+MOS_NODES = 4
 
 
 class SwapError(Exception):
@@ -104,7 +120,71 @@ def swap(text):
     missing = [f"{r},{c}" for r in range(ROWS) for c in range(COLUMNS) if (r, c) not in links]
     if missing:
         raise SwapError(f"no link found for cells {' '.join(missing)}")
-    return "\n".join(output) + "\n"
+    return "\n".join(merge_fingers(output)) + "\n"
+
+
+def mos_parts(line):
+    """Name, nodes, model and parameters of a kit MOS instance, or None for any other line."""
+    words = line.split()
+    if len(words) < MOS_NODES + 2 or not words[0].lower().startswith("x"):
+        return None
+    model = words[MOS_NODES + 1].lower()
+    if not KIT_MOS.match(model):
+        return None
+    parameters = {}
+    for word in words[MOS_NODES + 2:]:
+        key, equals, value = word.partition("=")
+        if not equals or not key or not value:
+            return None
+        parameters[key.lower()] = value.lower()
+    return words[0], [node.lower() for node in words[1:MOS_NODES + 1]], model, parameters
+
+
+def finger_key(nodes, model, parameters):
+    """The same key for every parallel finger of one device, drain and source in either order."""
+    drain, gate, source, bulk = nodes
+    sides = {"ad": "as", "as": "ad", "pd": "ps", "ps": "pd"}
+    if source < drain:
+        drain, source = source, drain
+        parameters = {sides.get(key, key): value for key, value in parameters.items()}
+    return (model, drain, gate, source, bulk, tuple(sorted(parameters.items())))
+
+
+def merge_fingers(lines):
+    """Lines with the parallel fingers of MN1 and the SL stages as one instance each, m=N."""
+    groups = {}
+    order = []
+    inside = False
+    for index, line in enumerate(lines):
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            inside = False
+        parts = mos_parts(line) if inside else None
+        if parts is None:
+            order.append([index])
+            continue
+        name, nodes, model, parameters = parts
+        if not MERGED_GATES.match(nodes[1]) or "m" in parameters or "ng" in parameters:
+            order.append([index])
+            continue
+        key = finger_key(nodes, model, parameters)
+        if key not in groups:
+            groups[key] = [index]
+            order.append(groups[key])
+        else:
+            groups[key].append(index)
+
+    merged = []
+    for group in order:
+        first = lines[group[0]]
+        merged.append(first if len(group) == 1 else f"{first} m={len(group)}")
+    return merged
+
+
+def mos_count(text):
+    return sum(mos_parts(line) is not None for _, line in logical_lines(text))
 
 
 def with_link_model(text, model):
@@ -122,11 +202,13 @@ def main():
                         default=root / "build" / "extracted" / "fuse_array_links.spice")
     arguments = parser.parse_args()
     try:
-        text = with_link_model(swap(arguments.extracted.read_text()), root / "cells" / "efuse.spice")
+        extracted = arguments.extracted.read_text()
+        text = with_link_model(swap(extracted), root / "cells" / "efuse.spice")
     except (OSError, SwapError) as error:
         print(f"swap_links: {error}", file=sys.stderr)
         return 1
     arguments.out.write_text(text)
+    print(f"swap_links: {mos_count(extracted)} MOS instances extracted, {mos_count(text)} after merging fingers")
     return 0
 
 

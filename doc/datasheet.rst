@@ -3,7 +3,7 @@ trimlink datasheet
 
 trimlink is a 32-bit eFuse one-time-programmable hard macro for IHP SG13G2. It holds the production trim of a radio transceiver in four rows of eight cells. Each cell is a silicided poly link in series with a large sg13_hv program NMOS, with a small read NMOS to its bit line. A blown link reads 1 and an intact one reads 0.
 
-Reads run from V2V, a 2.0 V rail regulated from the 1.0 V reference, and each bit line has a pull-up of switched strength. Normal read uses the strong pull-up and program-verify-read (PVR) the weak one, so a link that passes PVR keeps a read margin of about four times the normal-read flip resistance.
+The word lines and sense inverters run from V2V, a 2.0 V rail regulated from the 1.0 V reference, and each bit line has a pull-up of switched strength from VDD. Normal read uses the strong pull-up and program-verify-read (PVR) the weak one, so a link that passes PVR keeps a read margin of about four times the normal-read flip resistance.
 
 Pins
 ----
@@ -103,7 +103,7 @@ Timing
      - Note
    * - PGM width for a blow
      - 0.8 us or more
-     - the link model blows in 0.5 us at its blow current and within 1.2 times that at 1.1 times the current; the macro testbench uses 0.8 us
+     - the link model blows in 0.5 us at its blow current and within 1.2 times that at 1.1 times the current; the macro testbench uses 0.8 us. A pulse that ends short of the blow time leaves the link intact, and a second pulse 10 us later starts again from nearly zero
    * - PGM width with DIN = 0
      - 100 ns or more
      - writes the data latch only
@@ -113,16 +113,19 @@ Timing
    * - RD width
      - 200 ns or more
      - the access-time limit; the sequencer holds RD for 250 ns
+   * - RD low time between reads
+     - 50 ns or more
+     - the bit lines and the read timer are reset within a few ns; the reg testbench reads back to back at this gap
    * - access time, RD to DOUT
-     - 110.7 ns at slow, 2.3 V, 85 C
-     - limit 200 ns, extracted array with schematic periphery, clean-clone CI run of commit 7e20a4d
+     - 163.1 ns at slow, 2.3 V, 85 C
+     - limit 200 ns, extracted array with schematic periphery, clean-clone CI run of commit 13f00eb
    * - A and TM_EN stable
      - while RD is high
      -
 
 A read is self-timed from the rising edge of RD: the bit lines are held at 0 V, then the word line and the selected pull-up turn on, and the sense inverters are latched a fixed delay later.
 
-The supplies may come up in either order. Until VDDD is present, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first, or VDDD fall, without blowing a link. The largest link current during power-up with PGM and DIN high is 0.36 uA at typical and 0.17 uA at fast (extracted array, clean-clone CI run of commit 7e20a4d). It was not measured at slow, where the run stops early (see ``signoff/pending``).
+The supplies may come up in either order. Until VDDD is present, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first, or VDDD fall, without blowing a link. The largest link current during power-up with PGM and DIN high, in either supply order, is at most 0.54 uA, at slow (0.17 uA at fast; extracted array, clean-clone CI run of commit 13f00eb).
 
 Programming a byte
 ------------------
@@ -132,7 +135,7 @@ Programming a byte
 Electrical characteristics
 --------------------------
 
-All figures come from the clean-clone CI run of commit 7e20a4d (2026-12-24), each at its corner, with 10 mismatch samples where a row takes samples. "Extracted" means the extracted array with each rsil link replaced by the link model inside a macro whose other blocks are schematics.
+All figures come from the clean-clone CI run of commit 13f00eb (2026-12-25), each at its corner, with 10 mismatch samples where a row takes samples. "Extracted" means the extracted array with each rsil link replaced by the link model inside a macro whose other blocks are schematics. Where some runs of a row gave no value with the kit's PSP103, the figure is that of the runs that did, and ``signoff/pending`` gives the stand-in's figures for the others.
 
 .. list-table::
    :header-rows: 1
@@ -147,67 +150,67 @@ All figures come from the clean-clone CI run of commit 7e20a4d (2026-12-24), eac
      - From
    * - V2V untrimmed, idle and full-row read (V)
      - 1.8 to 2.2
-     - 1.991 to 1.992
-     - 1.992 to 2.010
-     - 1.988 to 1.990
-     - 1.992 to 1.994
-     - 1.983 to 1.991
+     - 1.988 to 1.991
+     - 1.988 to 1.992
+     - 1.988 to 1.991
+     - 1.988 to 1.992
+     - 1.987 to 1.991
      - extracted
    * - V2V error after trim (%)
      - 4 or less
-     - 0.83
-     - 0.62
-     - 1.19
-     - 0.62
-     - 1.16
+     - 0.71
+     - 0.64
+     - 1.14
+     - 0.64
+     - 1.04
      - schematic
-   * - V2V at the read strobe, -40 and 85 C (V)
+   * - V2V over back-to-back full-row reads, -40 and 85 C (V)
      - 1.8 to 2.2
-     - 1.942 to 2.059
-     - 1.919 to 2.036
-     - 1.873 to 2.022
-     - 1.946 to 2.040
-     - 1.856 to 2.000
+     - 1.979 to 1.992
+     - 1.979 to 1.992
+     - 1.978 to 1.993
+     - 1.979 to 1.993
+     - 1.979 to 1.992
      - extracted
    * - intact-link read current, -40 and 85 C (uA)
      - 100 or less
-     - 71.7 to 81.8
-     - 64.9 to 74.8
-     - 79.1 to 91.0
-     - 74.7 to 85.5
-     - 67.9 to 77.7
+     - 63.8 to 70.1
+     - 58.6 to 63.6
+     - 69.7 to 76.8
+     - 66.2 to 72.9
+     - 61.1 to 66.7
      - extracted
    * - normal-read flip, -40 and 85 C (kohm)
      - 2 to 25
-     - 7.37 to 9.74
-     - 7.53 to 10.17
-     - 6.84 to 9.04
-     - 7.06 to 9.43 (one sample failed)
-     - 7.37 to 9.95
+     - 7.86 to 10.17 (four samples at -40 C failed)
+     - 8.12 to 11.20 (one sample failed)
+     - 7.21 to 9.85 (one sample failed)
+     - 7.53 to 10.28 (one sample failed)
+     - 7.95 to 10.84
      - extracted
    * - PVR flip over normal-read flip
      - 2 or more
-     - 3.50 to 4.39
-     - 3.63 to 4.60
-     - 3.43 to 4.30
-     - 3.59 to 4.50 (one sample failed)
-     - 3.46 to 4.39
+     - 3.29 to 3.99 (as above)
+     - 3.38 to 4.22 (as above)
+     - 3.22 to 3.95 (as above)
+     - 3.37 to 4.13 (as above)
+     - 3.25 to 4.03
      - extracted
    * - regulator start-up (us)
      - 20 or less
-     - 0.75
-     - 8.79
-     - 0.11
-     - 1.64
-     - 3.33
+     - 2.31
+     - 10.21
+     - 2.63
+     - 3.87
+     - 4.68
      - extracted
    * - worst loop phase margin (degrees)
      - 45 or more
-     - 58.4
-     - 61.5
-     - 53.0
-     - 60.5
-     - 57.8
+     - 77.7
+     - 79.3
+     - 74.8
+     - 77.4
+     - 77.0
      - extracted
 
 .. list-table::
@@ -230,33 +233,38 @@ All figures come from the clean-clone CI run of commit 7e20a4d (2026-12-24), eac
      - schematic array
    * - standby current, VDD plus VDDD
      - 20 uA or less
-     - 15.74 uA
+     - 14.69 uA
      - typical, 3.3 V, idle
      - extracted
-   * - PFb after PVR of a 10 kohm link
+   * - PFb after PVR of a 10 kohm link, each column in turn
      - 0.1 of VDDD or less
-     - 3.3e-6 of VDDD or less
-     - five corners, 2 samples each
-     - extracted, long run outside CI
+     - 3.9e-6 of VDDD or less (48 of 50 runs; two failed their operating point)
+     - five corners, 10 samples each
+     - extracted
    * - PFb after PVR of 50 kohm links
      - 0.9 of VDDD or more
-     - 1.0 of VDDD
-     - five corners, 2 samples each
-     - extracted, long run outside CI
+     - 1.0 of VDDD (48 of 50 runs, as above)
+     - five corners, 10 samples each
+     - extracted
+   * - reads at VDD = 2.0 V, regulator in dropout
+     - 0 wrong bits (stretch)
+     - 0 wrong bits
+     - five corners
+     - extracted
 
-The long runs are ``signoff sim`` runs of ``design/long.toml`` made on 2026-12-24 with the circuits of that CI run. The README lists every row with its run, and ``signoff/pending`` lists what is still open, among them the whole-macro function rows and the device-stress rows.
+The README lists every row with its run, and ``signoff/pending`` lists what is still open, among them the whole-macro function rows, the device-stress rows and the run budget.
 
 .. figure:: datasheet_flip.png
 
-   Normal-read and PVR flip resistances of every column over corners and temperature, 10 mismatch samples each (extracted array, CI run of 7e20a4d). The shaded band is the normal-read window of 2 to 25 kohm.
+   Normal-read and PVR flip resistances of every column over corners and temperature, 10 mismatch samples each (extracted array, CI run of 13f00eb). The shaded band is the normal-read window of 2 to 25 kohm.
 
 .. figure:: datasheet_trim.png
 
-   V2V error at code 00 and with the code that a 25 C test picks, read at the corner's temperature, 10 samples a corner (schematic, CI run of 7e20a4d).
+   V2V error at code 00 and with the code that a 25 C test picks, read at the corner's temperature, 10 samples a corner (schematic, CI run of 13f00eb).
 
 .. figure:: datasheet_program.png
 
-   Program current into a 100 ohm link at the two program runs of the sign-off, slow at 3.13 V and fast at 3.47 V, both at 85 C (schematic, CI run of 7e20a4d). The line is the 10 mA limit.
+   Program current into a 100 ohm link at the two program runs of the sign-off, slow at 3.13 V and fast at 3.47 V, both at 85 C (schematic, CI run of 13f00eb). The line is the 10 mA limit.
 
 .. figure:: fuse_array_layout.png
 

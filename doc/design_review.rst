@@ -157,3 +157,68 @@ The first release was read again once it simulated, by running its testbenches o
      - minor
      - The strobe-width capacitor is now emptied by lateb instead of pcg, so endb can rise only after late has fallen. No logic gate was added (design notes, Runt strobe at the end of a read).
      - own row strobe_after_read in the access testbench
+
+Review of the second release
+----------------------------
+
+The second release was read again by running single testbenches outside CI, some with hand-edited copies of their decks, and by reading ngspice's source where a run stopped. Each case below was found that way, and each fix is in the sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 38 9 28 20
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Q1
+     - Every whole-macro run stopped with 'timestep too small', so function_typical and function were never measured. The kit's PSP103 calls no ``$limit``, so a Newton iterate runs away where many gates switch inside one step (433 V on a latch output, then 18 kV, then NaN), and ngspice 45 retries every cut step from that same iterate.
+     - serious
+     - A copy of the kit's PSP103 with limitlog on its five branch voltages and nothing else, built under build/ from a committed patch and shown equal to the kit's model by a test, stands in outside the sign-off. The function rows stay open with a 'tool:' reason, and every signoff configuration keeps the kit's model (design notes, Whole-macro stalls).
+     - ``make function`` in ``.ci/run`` (macro.bit_errors at every corner), tests/test_psp_limited.py
+   * - Q2
+     - With the limited copy the macro ran to its end and still counted 1 to 10 bit errors a corner. Output and data latches changed state between strobes, with their gate closed and D steady, because the truncation-error test at reltol 1e-3 and the default chgtol lets a latch node's charge jump in one step.
+     - serious
+     - chgtol=1e-16 in the macro testbench. The decks that run at trtol=1 and reltol 1e-4 already see a latch node's charge (design notes, Latches that flip between strobes).
+     - ``make function``, 0 bit errors at every corner
+   * - Q3
+     - V2V fell to 1.596 V in a full-row read at slow, -40 C and overshot to 2.241 V after RD fell. The word lines ride V2V, so the timed read flipped 8 to 28 % below the DC figure that read_flip, sense_ratio and model_agreement use, and v2v_read_strobe looked at one instant only.
+     - serious
+     - The bit-line loads and their reference run from VDD, so V2V carries no read current and the regulator needs no boost, bleed or kick. The strobe comes later, after the sense inverter has resolved. V2V stays within 1.977 and 1.993 V over back-to-back reads, and the timed read flips within -0.6 to +3.1 % of its DC flip (design notes, Read rail through the whole read).
+     - own rows v2v_read_window and read_flip_timed at every corner, -40 and 85 C
+   * - Q4
+     - The intact-link read current reached 91.0 uA at fast and -40 C, and one mismatch sample gave 95.1 uA, 5 % from the limit, where read_current runs without mismatch. With the loads on VDD (Q3) it first rose to 110 uA.
+     - serious
+     - An own row holds 10 mismatch samples at fast and -40 C to 90 uA. The strong switches turn on slowly, pcg has a weak driver, and the strong load has 15 units in place of 16 (design notes, Read current with the loads on VDD).
+     - own row read_current_mismatch (iread)
+   * - Q5
+     - The link model's count latched at 0.97 and leaked at a thousandth of its rate, so 10 mA for 0.94 of the blow time followed by 0.57 mA opened the link 1.07 us after the pulse, and short pulses added up over about 0.5 ms.
+     - serious
+     - The count rises only above the blow current and cools with a 2 us time constant below it, and only a full count opens the link (design notes, Link model that blew after its current had stopped).
+     - own rows link_short_pulse, link_two_pulses, link_retry_resistance (efuse)
+   * - Q6
+     - pfb_weak_blow, pfb_good_blow and read_dropout ran only outside the sign-off, because one pvr run of the whole macro cost 10 to 18 CPU minutes and the rows need 50.
+     - serious
+     - pvr and readback hold only the blocks of a read (control and the row drivers are split into leaf blocks, so the program path can be left out), each program-verify-read has exactly one mismatch, and both testbenches are back in the sign-off run (design notes, Read testbenches on the leaf blocks).
+     - pvr (pfb_weak_blow, pfb_good_blow), readback (read_dropout)
+   * - Q7
+     - The extracted array held 452 MOS instances where the schematic has 108, because every drawn finger of MN1 and of the SL stages extracts as its own device, and every whole-macro time step loads them all.
+     - minor
+     - The link swap merges parallel fingers of MN1 and the SL stages into one instance with m, which the kit's mismatch scales as 1/sqrt(m), and leaves MN2 as drawn. 76 MOS instances remain (design notes, Merged fingers of the extracted array).
+     - tests/test_swap_links.py (device count and total width)
+   * - Q8
+     - A third release with every row in the sign-off, the stand-in and the new rows would have cost about 470 CPU minutes at the first release's cost per run, against a target of 200 and a ceiling of 300, and single runs of pvr, iread and the macro took 6 to 18 CPU minutes.
+     - serious
+     - The finger merge (Q7), the read testbenches on leaf blocks, iread and reg at the default step control with no latch in them, the timed testbench at the sign-off's reltol, the program-verify-read testbench as one transient (Q10) and a macro pattern with 19 program pulses in place of 32. ``.ci/run`` prints the CPU time of each part, and the README gives the minutes of each testbench from the last run. Not met: the clean-clone CI run of commit 13f00eb took 375 CPU minutes against the ceiling of 300, 202 of them in the 50 program-verify-read runs; no sign-off run took more than 12 CPU minutes in it (signoff/pending, run_budget).
+     - ``.ci/run``
+   * - Q9
+     - After the loads moved to VDD, the precharge at the end of a read pulled the blown bit lines down while the strong switches were still on and their gate line was held low only by its weak pull-down, which took it 0.6 V below VSS: 4.195 V across a PMOS at fast.
+     - serious
+     - The precharge starts from a copy of the switch gate's driver that drives no switch gate, so it begins as the switches start to turn off, and its gates come from a buf_1 (design notes, Precharge at the end of a read).
+     - stress (stress_vgs, stress_vds), iread (read_current_mismatch), readback (own row read_pattern, which catches the planted load-switch fault that standby current no longer sees)
+   * - Q10
+     - The program-verify-read testbench ran three transients from three operating points, and the second operating point failed at typical for one mismatch sample.
+     - serious
+     - One transient from one operating point, paused in a read gap to alter the links of the next group (design notes, Cost of the program-verify-read testbench).
+     - pvr (pfb_weak_blow, pfb_good_blow), tests/test_pvr_bench.py

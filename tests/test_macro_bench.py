@@ -32,16 +32,48 @@ def test_waves_step_forward_only():
         waves.set("rd", 5e-9, 0)
 
 
-def test_macro_pulses_every_column_of_every_byte():
+def level(points, time):
+    """The level of a PWL input at a time, from its (time, level) points."""
+    value = points[0][1]
+    for at, level in points:
+        if at <= time:
+            value = level
+    return value
+
+
+def test_macro_latches_hold_each_byte_at_its_verify():
     waves = bench.Waves()
     samples, _, _ = bench.program_and_read(waves)
     pgm = waves.points["pgm"]
-    rises = sum(1 for (_, before), (_, after) in zip(pgm, pgm[1:]) if after > before)
-    assert rises == 8 * len(bench.PATTERN)
+    rises = [before_time for (before_time, before), (_, after) in zip(pgm, pgm[1:]) if after > before]
+    # the first byte writes all eight latches, the others only the columns that change or blow
+    assert len(rises) == 8 + 6 + 3 + 2
+    latches = {}
+    blown = set()
+    verifies = [(time, row) for time, kind, row, _ in samples if kind == "verify"]
+    for time, row in verifies:
+        for rise in [r for r in rises if r < time]:
+            column = sum(level(waves.points[f"a{bit}"], rise) << bit for bit in range(3))
+            pulse_row = level(waves.points["a3"], rise) + 2 * level(waves.points["a4"], rise)
+            din = level(waves.points["din"], rise)
+            latches[column] = din
+            if din:
+                blown.add((pulse_row, column))
+        rises = [r for r in rises if r >= time]
+        assert sum(latches.get(c, 0) << c for c in range(8)) == bench.PATTERN[row]
+        assert len(latches) == 8
+    assert blown == {(row, c) for row, byte in enumerate(bench.PATTERN) for c in range(8) if byte >> c & 1}
     assert [kind for _, kind, _, _ in samples] == ["verify"] * 4 + ["read"] * 4
 
 
-@pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.pvr_deck, bench.access_deck])
+def test_latch_writes_follow_the_latches():
+    assert bench.latch_writes(None, 0x00) == list(range(8))
+    assert bench.latch_writes(0x0F, 0x30) == [0, 1, 2, 3, 4, 5]
+    assert bench.latch_writes(0x30, 0x30) == [4, 5]
+    assert bench.latch_writes(0x80, 0x01) == [0, 7]
+
+
+@pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.access_deck])
 def test_decks_save_what_they_measure(maker):
     text = maker()
     saved = set(re.findall(r"v\(([^)]+)\)", next(line for line in text.splitlines() if line.startswith(".save"))))
@@ -50,30 +82,16 @@ def test_decks_save_what_they_measure(maker):
     assert measured and measured <= saved
 
 
-@pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.pvr_deck, bench.access_deck,
+@pytest.mark.parametrize("maker", [bench.macro_deck, bench.readback_deck, bench.access_deck,
                                    bench.stress_deck])
 def test_decks_use_their_step_control(maker):
     text = maker()
-    expected = (".option method=gear reltol=1e-3 klu" if maker is bench.macro_deck
+    expected = (".option method=gear reltol=1e-3 chgtol=1e-16 klu" if maker is bench.macro_deck
                 else ".option method=gear trtol=1 klu")
     assert not re.search(r"rshunt|abstol", text)
     assert re.findall(r"^\.option .*", text, re.M) == [expected]
     trans = re.findall(r"^\.?tran (\S+) (\S+) 0 (\S+)$", text, re.M)
     assert trans and all(tmax == "20n" for _, _, tmax in trans)
-
-
-def test_pvr_weakens_each_column_once():
-    text = bench.pvr_deck()
-    weak = [re.search(r"xf_\d_(\d)", line).group(1) for line in text.splitlines()
-            if line.startswith("alter") and line.endswith("= 10k")]
-    assert sorted(weak) == [str(c) for c in range(8)]
-    assert text.count("print pfb_10k_level") == 8 and text.count("print pfb_50k_level") == 1
-
-
-def test_pvr_reads_from_fresh_operating_points():
-    text = bench.pvr_deck()
-    assert "resume" not in text and "stop when" not in text
-    assert len(re.findall(r"^tran ", text, re.M)) == len(bench.PVR_GROUPS)
 
 
 def count_errors(deck, values):

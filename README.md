@@ -2,7 +2,7 @@
 
 trimlink is a 32-bit eFuse one-time-programmable hard macro for IHP SG13G2. It holds the production trim of a radio transceiver (LO bias, PA bias and RSSI offset codes) in four rows of eight dual-port fuse cells. Each cell is a silicided poly link in series with a large sg13_hv program NMOS, plus a small read NMOS to its bit line. Source lines run along the rows, so four large SL drivers carry the program current.
 
-Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit line has a switched-strength pull-up. Normal read uses the strong pull-up and program-verify-read (PVR) the weak one, so a link that passes PVR keeps a retention margin of the ratio of the two. Both pull-ups mirror a reference current V_T / R_ref, where V_T is the trip voltage of a replica sense inverter and R_ref an rppd resistor, so the flip resistances follow R_ref rather than the MOS corner or V2V.
+The word lines and sense inverters run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit line has a switched-strength pull-up from VDD, so V2V carries no read current. Normal read uses the strong pull-up and program-verify-read (PVR) the weak one, so a link that passes PVR keeps a retention margin of the ratio of the two. Both pull-ups mirror a reference current V_T / R_ref, where V_T is the trip voltage of a replica sense inverter and R_ref an rppd resistor, so the flip resistances follow R_ref rather than the MOS corner or V2V.
 
 ```
  A[4:0] DIN PGM RD TM_EN RSTb TRIM[1:0]                VDD 2.3-3.6 V (3.13-3.47 V to program)
@@ -15,54 +15,94 @@ Reads run from V2V, a 2.0 V rail regulated from a 1.0 V reference, and every bit
    |         |               +------------+----------->|                             |
    |         |  PCG LDS LDW      +-------------+ BL[7:0] +-----------------------------+
    |         |------------------>| dout_buffer |<--------'
-   | latches,|<------------------|  (V2V)      |<-- PBIAS -- bl_bias (V_T / R_ref)
-   | compare |   D[7:0]          +-------------+
-   +---------+                         ^ V2V            vddd_monitor holds SL, PD, RWL low
-    DOUT[7:0] PFb       VREF --> +-----------+          until VDDD is up
-                                 | v2v_reg   |--> V2V to row_driver, dout_buffer, bl_bias
-                       TRIM ---> +-----------+     bias feeds v2v_reg and bl_bias
+   | latches,|<------------------| loads: VDD  |<-- PBIAS -- bl_bias (V_T / R_ref)
+   | compare |   D[7:0]          | sense: V2V  |
+   +---------+                   +-------------+
+    DOUT[7:0] PFb                      ^ V2V            vddd_monitor holds SL, PD, RWL low
+                        VREF --> +-----------+          until VDDD is up
+                                 | v2v_reg   |--> V2V to row_driver (RWL), sense inverters,
+                       TRIM ---> +-----------+     bl_bias replica; bias feeds v2v_reg, bl_bias
 ```
 
 ## Results
 
 The array is drawn (a gdstk script places the kit's devices, with each link drawn as the kit's rsil), and it passes DRC, LVS and extraction in its own configuration, `signoff/fuse_array.toml`. Every testbench that holds the array simulates the extracted netlist with each rsil swapped back to the link model, so every figure below marked "extracted array" comes from the extracted array inside a macro whose other blocks are schematics. The runs are named in the last column:
 
-- "CI run" is the `.ci/run` made in a fresh clone of commit 4663340 ("Error model, program-and-verify sequencer with its flow, datasheet; sense sweep without .nodeset") on 2026-12-24, with an empty HOME. It ended with exit status 0 after 1,785 s of wall time on 8 cores. The fuse_array configuration ended SIGNOFF PASS in 28 s. The trimlink configuration ended SIGNOFF OPEN after 1,738 s of wall time and 9,197 s of CPU time (153 CPU minutes), and all three planted faults were caught. Every figure that the earlier CI run of commit a5c5151 also made came out the same.
-- "long" is a `signoff sim design/long.toml` run, outside CI, of a testbench that is too long for the sign-off run, made on 2026-12-24 with the circuits of the CI run.
-- "crossings" is the `make crossings` run that `doc/crossings.rst` names.
+- "CI run" is the `.ci/run` made in a fresh clone of commit 13f00eb on 2026-12-25, with an empty HOME. It ended with exit status 0 after 3,323 s of wall time on 8 cores, 375 CPU minutes in all. The fuse_array configuration ended SIGNOFF PASS, and the trimlink configuration SIGNOFF OPEN after 2,546 s of wall time and 316 CPU minutes, with every failing item listed in `signoff/pending`; three of the four planted faults were caught, and the fourth is listed there as a miss. `make function` then gave 0 bit errors at every corner.
+- "stand-in" is a run with a Newton-limited copy of the kit's PSP103 in place of the kit's build (design notes, Whole-macro stalls), with the circuits of the CI run: for the function rows the `make function` of the CI run, and for the other rows a `signoff sim design/standin.toml` run of 2026-12-25 at the samples that failed with the kit's model. No sign-off row takes its figures.
+- "crossings" is the `make crossings` run that `doc/crossings.rst` names, and "yield" the `make yield` run that `doc/yield.rst` names. Both were made on 2026-12-24 with the circuits of an earlier commit, before the bit-line loads moved to VDD, and have not been made again.
 
 | Row | Limit | Result | Conditions | From | Run |
 |---|---|---|---|---|---|
-| array_program_current | 10 mA or more | 13.84 mA | slow, 3.13 V, 85 C | extracted array alone, with its rsil links | CI run (fuse_array ended SIGNOFF PASS) |
-| function_typical, function | 0 bits | not measured: every macro run stops with 'timestep too small' (typical, slow and sf at about 5.28 us of 17.28 us, at the strobe of the first verify; fs at 7.78 us; fast at 1.02 us) | five corners | extracted array | CI run |
-| v2v_untrimmed | 1.8 to 2.2 V | 1.983 to 2.010 V | five corners, idle and full-row read | extracted array | CI run |
-| v2v_trimmed | 4 % or less | 0.01 to 1.19 % | five corners, 10 samples | schematic | CI run |
-| loop_phase_margin | 45 degrees or more | 52.96 degrees worst (fast, boosted full-row read) | five corners, five loop states | extracted array as the load | CI run |
-| reg_startup | 20 us or less | 0.11 to 8.79 us | five corners | extracted array | CI run |
-| bias_startup, load_bias_startup (own) | 20 us or less | 0.86 to 1.51 us, 0.83 to 10.63 us | five corners | extracted array | CI run |
-| read_current | 100 uA or less | 64.9 to 91.0 uA | five corners, -40 and 85 C | extracted array | CI run |
-| read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 6.84 to 10.17 kohm, 3.43 to 4.60; sample 1 at fs, -40 C failed its operating point at one sweep point | five corners, -40 and 85 C, 10 samples | extracted array | CI run |
-| access_time | 200 ns or less | 110.7 ns | slow, 2.3 V, 85 C | extracted array | CI run |
+| array_program_current | 10 mA or more | 13.84 mA | slow, 3.13 V, 85 C | extracted array alone, with its rsil links | CI run (fuse_array) |
+| function_typical, function | 0 bits | 0 bits at every corner with the Newton-limited model, reading back 0x0F, 0x30, 0x40 and 0x80. With the kit's model every run stops with 'timestep too small' (typical at 8.28 us of 15.07 us, slow 5.34, fast 1.02, sf 5.30, fs 8.25), so both rows are open | five corners | extracted array | stand-in, CI run |
+| v2v_untrimmed | 1.8 to 2.2 V | 1.987 to 1.992 V | five corners, idle and full-row read | extracted array | CI run |
+| v2v_trimmed | 4 % or less | 0.02 to 1.14 % | five corners, 10 samples | schematic | CI run |
+| v2v_read_window (own) | 1.8 to 2.2 V | 1.978 to 1.993 V | five corners, -40 and 85 C, four full-row reads back to back | extracted array | CI run |
+| loop_phase_margin | 45 degrees or more | 74.81 degrees worst (fast) | five corners, three loop states | extracted array as the load | CI run |
+| reg_startup | 20 us or less | 2.31 to 10.21 us | five corners | extracted array | CI run |
+| bias_startup, load_bias_startup (own) | 20 us or less | 0.88 to 1.51 us, 4.13 to 13.13 us | five corners | extracted array | CI run |
+| read_current | 100 uA or less | 58.6 to 76.8 uA | five corners, -40 and 85 C | extracted array | CI run |
+| read_current_mismatch (own) | 90 uA or less | 84.1 uA at most | fast, -40 C, 10 samples | extracted array | CI run |
+| read_flip, sense_ratio | 2 to 25 kohm, 2 or more | 7.21 to 11.20 kohm, 3.22 to 4.22 in 93 of 100 runs; 7 runs at -40 C failed an operating point mid-sweep (signoff/pending gives the stand-in's figures for them) | five corners, -40 and 85 C, 10 samples | extracted array | CI run, stand-in |
+| read_flip_timed (own) | within 5 % | -0.61 to +3.10 % in 8 of 10 cases; at typical and sf, -40 C an operating point failed, and the stand-in gives -0.61 to +1.85 % | five corners, -40 and 85 C | extracted array | CI run, stand-in |
+| access_time | 200 ns or less | 163.1 ns | slow, 2.3 V, 85 C | extracted array | CI run |
 | strobe_after_read (own) | 0.2 V or less | 0.18 mV | slow, 2.3 V, 85 C | extracted array | CI run |
-| v2v_read_strobe (own) | 1.8 to 2.2 V | 1.856 to 2.059 V | five corners, -40 and 85 C | extracted array | CI run |
-| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 3.3e-6 or less and 1.0 at all five corners; 2 samples a corner, one at sf whose other sample failed its operating point | five corners | extracted array | long |
-| read_dropout (stretch) | 0 bits | 0 bits at typical, slow, fast and fs; the operating point failed at sf | 2.0 V | extracted array | long |
-| program_current | 10 mA or more | 14.34 mA | slow, 3.13 V, 85 C | schematic array | CI run |
+| pfb_weak_blow, pfb_good_blow | 0.1 or less, 0.9 or more of VDDD | 3.1e-9 to 3.9e-6, and 1.0, in 48 of 50 runs; sample 9 at typical and sample 4 at sf failed their operating point (signoff/pending gives the stand-in's figures) | five corners, 10 samples | extracted array | CI run, stand-in |
+| read_dropout (stretch) | 0 bits | 0 bits | five corners, 2.0 V | extracted array | CI run |
+| read_pattern (own) | 0 bits | 0 bits | typical, 3.3 V | extracted array | CI run |
+| program_current | 10 mA or more | 14.34 mA (19.30 mA at fast, 3.47 V, 85 C) | slow, 3.13 V, 85 C | schematic array | CI run |
 | unselected_current | 1 uA or less | 0.014 uA | 3.47 V, 85 C, fast process | schematic array | CI run |
-| standby_current | 20 uA or less | 15.74 uA | typical, 3.3 V | extracted array | CI run |
-| powerup_link_current (own) | 100 uA or less | 0.36 uA at typical, 0.17 uA at fast; slow stopped at 1.03 ms | three corners | extracted array | CI run |
-| stress_vgs, stress_vds (own) | 3.6 V or less | 3.678 V, 3.687 V, unmet | fast | extracted array | CI run |
-| link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.079 t_blow at 1.1 i_blow, r_blown within 0.08 %, r_intact 75 ohm | five corners | link model alone | CI run |
-| model_agreement | 15 % or less | 0.08 to 0.59 % | five corners | model against one column of the extracted array | CI run |
-| model_sense_ratio (own) | 2 or more | 3.88 to 4.06 | five corners | model, from schematic blocks and the extracted array | CI run |
+| standby_current | 20 uA or less | 14.69 uA | typical, 3.3 V | extracted array | CI run |
+| powerup_link_current (own) | 100 uA or less | 0.17 to 0.54 uA | typical, slow and fast, each supply first | extracted array | CI run |
+| stress_vgs, stress_vds (own) | 3.6 V or less | 3.679 V, 3.691 V, unmet | fast | extracted array | CI run |
+| stress_short_devices (own) | 0 devices | 0 | fast | extracted array | CI run |
+| link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.090 t_blow at 1.1 i_blow, r_blown within 0 %, r_intact 75 ohm; no blow after a pulse of 0.95 t_blow, nor after two of them 10 us apart, and a 10 kohm link stays at 10 kohm through a retry | five corners | link model alone | CI run |
+| model_agreement | 15 % or less | 0.01 to 0.41 % | five corners | model against one column of the extracted array | CI run |
+| model_sense_ratio (own) | 2 or more | 3.58 to 3.72 | five corners | model, from schematic blocks and the extracted array | CI run |
 | sequencer_bench, sequencer_reset | 0 failures, 0 unknown outputs | 0 and 0 | Icarus | RTL with a behavioural macro model | CI run |
 | flow_setup_slow, flow_hold_slow, flow_setup_fast, flow_hold_fast, flow_route | no negative slack, 0 violations | 38.05, 0.35, 39.07 and 0.12 ns; 0 violations | 50 ns clock, 5 % derate | routed sequencer | CI run |
 
-At the crossings of the specification's ranges (doc/crossings.rst), every row met except two cases, which are listed in `signoff/pending`: the idle current at ff, 85 C and 3.3 V is 25.96 uA, and one reg run failed its operating point.
-
-The sign-off sits at its run budget. The whole CI run took 9,188 CPU seconds (153 CPU minutes) against 150, and 30 minutes of wall time on 8 cores. A second clean-clone `.ci/run` of commit c3de0c5, which differs from 4663340 only in documents, the open items and the yield target, took 8,390 CPU seconds (140 CPU minutes) and 1,698 s of wall time, with the same verdicts and exit status 0, so the same work varies by about 10 % between runs on this machine. The sense testbench now takes about 44 CPU minutes for its 100 runs, against 99 in the CI run of commit a5c5151, because the .nodeset that ngspice applied again at every resumed point is gone and each link walks to its new value (design notes, Cost of the sense testbench). The model, sequencer and flow benches take about 4 CPU minutes. The power-up testbench takes about 21 CPU minutes, 14 of them in the run at slow, which stops at a stall and is over the 10-minute limit for one run (design notes, Power-up at the slow corner). The whole macro still does not simulate to the end: every setting tried stops with 'timestep too small' where a slow RC node crosses a gate's threshold, so the function rows are open (design notes, Whole-macro stalls). The program-verify-read and 2.0 V readback testbenches run only outside the sign-off run, at about 10 and 3 CPU minutes a run. The open items are listed in `signoff/pending`.
+At the crossings of the specification's ranges (doc/crossings.rst), every row met except two cases. The idle current at ff, 85 C and 3.3 V is 25.96 uA, which is listed in `signoff/pending`, and one reg run (ff with wcs passives, 3.6 V, -40 C) failed its operating point. Those runs used the circuits of an earlier commit (see above).
 
 The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the model is in `doc/yield.rst`.
+
+## Run cost
+
+The run budget is not met. The whole clean-clone `.ci/run` of commit 13f00eb took 375 CPU minutes (55 minutes of wall time on 8 cores), against a target of 200 and a ceiling of 300, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
+
+| Part | Wall time, s | CPU minutes |
+|---|---|---|
+| make test (build, pytest, both sign-off configurations) | 2,587 | 317.3 |
+| make function (five stand-in runs, five at a time) | 736 | 57.8 |
+| all | 3,323 | 375.1 |
+
+The minutes of each testbench in the trimlink sign-off of that run, from `design/run_costs.py` on its run folders (one ngspice thread a run, eight runs at a time on 8 cores, so a run's wall time is about its CPU time):
+
+| Testbench | Runs | CPU minutes | Longest run, minutes |
+|---|---|---|---|
+| pvr | 50 | 201.5 | 4.9 |
+| sense | 100 | 32.0 | 1.1 |
+| timed | 10 | 20.7 | 2.5 |
+| macro | 5 | 16.8 | 5.2 |
+| powerup | 3 | 11.3 | 7.3 |
+| readback | 6 | 7.6 | 1.4 |
+| reg | 15 | 7.2 | 0.6 |
+| iread | 20 | 3.9 | 0.2 |
+| stress | 2 | 2.4 | 2.4 |
+| trim | 50 | 2.4 | 0.1 |
+| flow | 1 | 1.7 | 1.7 |
+| loops | 5 | 1.5 | 0.4 |
+| reg_startup | 5 | 1.5 | 0.3 |
+| access | 1 | 1.4 | 1.4 |
+| prog | 2 | 0.9 | 0.5 |
+| model | 5 | 0.7 | 0.2 |
+| idle | 1 | 0.3 | 0.3 |
+| efuse | 5 | 0.0 | 0.0 |
+| sequencer | 1 | 0.0 | 0.0 |
+| all | 287 | 313.9 | 7.3 |
+
+No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 10.8 to 12.2 each. The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points a run at about 7 ms a Newton iteration for the 965 MOS instances of the read path (design notes, Cost of the program-verify-read testbench). On a machine shared with other runs the same work took up to a fifth longer.
 
 ## Set-up
 
@@ -73,7 +113,7 @@ python3 -m pip install -r requirements.txt
 make test
 ```
 
-`make test` builds the link model and the drawn array (GDS, extraction and the netlist with the links swapped back), runs the Python tests, and then `signoff run` on each configuration in `signoff/`, printing the wall time and the CPU time of each. `make macro` runs the whole-macro testbench at the typical corner, `make bench BENCH=sense` runs any one testbench at typical, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges (results in `doc/crossings.rst`, with the run that made them). `make sequencer` runs the sequencer's Icarus testbench and reset test, `make flow` takes the sequencer through the stock OpenROAD flow, `make yield` runs the model testbench at every corner and writes `doc/yield.rst`, and `make datasheet-plots` draws the datasheet's plots from the last sign-off run.
+`make test` builds the link model and the drawn array (GDS, extraction and the netlist with the links swapped back), runs the Python tests, and then `signoff run` on each configuration in `signoff/`, printing the wall time and the CPU time of each. `make macro` runs the whole-macro testbench at the typical corner, `make function` runs it at every corner with the Newton-limited copy of PSP103 and prints the bit errors of each (JOBS runs at a time, 4 unless set), `make bench BENCH=sense` runs any one testbench at typical, and `make crossings` runs each block's shortest testbench at the crossings of the specification's ranges (results in `doc/crossings.rst`, with the run that made them). `make sequencer` runs the sequencer's Icarus testbench and reset test, `make flow` takes the sequencer through the stock OpenROAD flow, `make yield` runs the model testbench at every corner and writes `doc/yield.rst`, and `make datasheet-plots` draws the datasheet's plots from the last sign-off run.
 
 ## Pins
 
