@@ -220,6 +220,8 @@ Cost of the program-verify-read testbench
 
    The three transients also cost two more operating points, and at typical the second one failed for mismatch sample 2 (gmin and source stepping, then ngspice's transient operating point, ``signoff sim`` of the pvr testbench at typical with 2 samples, 2026-12-25). The testbench is now one transient from one operating point: it pauses 25 ns after RD has fallen, with every word line low and no current in any link, alters the links of the next group, and resumes. Resuming after the alter had failed to converge on its first step in an earlier form of the testbench, which held the whole macro and had no VDD source (Program-verify-read with VDD left open); in this form both samples at typical ran through and gave 4.86e-8 to 4.92e-8 of VDDD and 1.0 (the same ``signoff sim``, 2026-12-25). One run takes 15,175 time points, 51,365 Newton iterations and 350 CPU seconds, 5.8 CPU minutes, about 6.8 ms an iteration (ngspice's resource report of a copy of the sample 1 deck, run alone). The rows' 50 runs then cost about 290 CPU minutes, which is still over the run budget. The state of the strong switch gates is now part of the operating-point hint of the read testbenches (off, with RD low), because without it sample 2 at typical failed its operating point again once the precharge start had changed (Precharge at the end of a read). With the hint, the rows' 50 runs took 198 CPU minutes (``signoff sim`` of the pvr testbench at every corner and sample, schematic periphery with the extracted array, 2026-12-25, five runs at a time). 48 runs give 3.1e-9 to 3.9e-6 of VDDD for a 10 kohm link and 1.0 for 50 kohm links. Sample 9 at typical and sample 4 at sf failed their operating point in every fallback of ngspice, so the PFb rows are open with a 'tool:' reason and the stand-in's figures for those two samples (signoff/pending).
 
+   A program-verify-read holds every write enable low, so the data latch only holds the byte that the PGM pulses loaded, all ones, and its 160 MOS instances and the time points of their edges took part in every run without changing any figure. The testbench now ties each data output to VDDD through 1 kohm in place of the latch, as the readback testbench ties them to VSS, and no longer sets the latches' initial state. The typical nominal run of a copy of the deck went from 4 min 43 s to 3 min 41 s of wall time, run alone (2026-12-25). In ``signoff sim`` of the pvr testbench the ten mismatch runs at typical took 30.3 CPU minutes (3.6 the longest) and the ten at sf 36.4 (4.3 the longest), where the 50 runs of the clean-clone CI run of commit 13f00eb took 201.5, about 4.0 a run (schematic periphery with the extracted array, ten runs at a time on 8 cores, 2026-12-25; ``design/run_costs.py`` on the run folders). The figures of the runs that finished did not move: at sf 1.64e-8 to 1.76e-8 of VDDD for a 10 kohm link and 1.0 for 50 kohm links. Which sample fails its operating point moved, though: sample 7 at typical and sample 2 at sf now fail every fallback, and samples 9 and 4 run through. The stand-in gives 5.13e-8 for typical sample 7 and 1.69e-8 for sf sample 2, and for sf sample 1 it prints the same 1.6465349790e-08 as the kit's model (``signoff sim design/standin.toml pfb_weak_blow --corner typical --samples 7``, and ``--corner sf --samples 2``, 3.9 to 4.8 CPU minutes a run). The rows' 50 runs should now cost about 150 CPU minutes, and the whole CI run about 325, still over the ceiling of 300.
+
 Crossings
    ``make crossings`` first named a testbench that does not exist and asked for one mismatch sample, which ``signoff sim`` refuses, and the link model's testbench cannot run there because it has no supply. With those mended it ran on 2026-12-24 (doc/crossings.rst names the commits), and the reg runs, made before KLU, took most of its time. Every row met at every crossing except two cases. The idle current at ff, 85 C and 3.3 V is 25.96 uA, where the specification gives 20 uA at typical only, because the regulator's bias current grows at the fast corner. The reg run at ff with wcs passives, 3.6 V and -40 C failed its operating point. The idle current stays listed in signoff/pending. The reg run, repeated with the present reg testbench and the kit's model, converges in dynamic gmin stepping and gives V2V 1.990 V idle and 2.031 V at the strobe (``signoff sim design/crossings.toml reg --corner ff_passives_wcs --at temp=-40``, extracted array, 2026-12-24, 0.8 CPU minutes), so it is no longer listed.
 

@@ -65,3 +65,11 @@ def test_every_supply_is_driven():
     text = bench.pvr_deck()
     for supply in ("vdd", "vddd", "vref"):
         assert re.search(rf"^r{supply} {supply}_src {supply} ", text, re.M), supply
+
+
+def test_data_latches_read_as_ones():
+    # The verify compares each column with its data latch, which every PGM pulse loaded with a one.
+    text = bench.pvr_deck()
+    assert not re.search(r" data_latch$", text, re.M)
+    for column in range(8):
+        assert re.search(rf"^rdata{column} vddd data{column} ", text, re.M), column
