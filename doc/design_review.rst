@@ -120,7 +120,7 @@ The first release was read again once it simulated, by running its testbenches o
    * - P2
      - One macro run did not finish in 25 CPU minutes, a pvr run took 12, and the whole sign-off 2,428 s on 8 cores, against 150 CPU minutes in all and 10 for any run.
      - serious
-     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded. CI prints each configuration's wall and CPU time. Every whole-macro testbench uses KLU, which cuts a run to a half or less, and the power-up transients are limited to 3,000 time points each. The sign-off took 176 CPU minutes and 32 minutes on 8 cores in the clean-clone CI run of commit a5c5151. Not met: the budget of 150 CPU minutes (the sense testbench takes about 99), the power-up run at slow (about 13 CPU minutes), and the whole macro, which no ngspice setting tried takes to its end without 'timestep too small', so the function rows are open. pvr and the 2.0 V readback run outside the sign-off run (design notes, Whole-macro stalls, Cost of the sense testbench).
+     - Fewer blows in the function pattern, ``.save`` of measured nodes only, and a pvr testbench that starts with its data latches loaded (now left out, their outputs tied to VDDD, since no write enable rises in a program-verify-read). CI prints each configuration's wall and CPU time. Every whole-macro testbench uses KLU, which cuts a run to a half or less, and the power-up transients are limited to 3,000 time points each. The sign-off took 176 CPU minutes and 32 minutes on 8 cores in the clean-clone CI run of commit a5c5151. Not met: the budget of 150 CPU minutes (the sense testbench takes about 99), the power-up run at slow (about 13 CPU minutes), and the whole macro, which no ngspice setting tried takes to its end without 'timestep too small', so the function rows are open. pvr and the 2.0 V readback run outside the sign-off run (design notes, Whole-macro stalls, Cost of the sense testbench).
      - the sign-off run of ``.ci/run``
    * - P3
      - pvr was held to 2 minutes a run, so its runs failed on purpose.

@@ -69,40 +69,40 @@ The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the m
 
 ## Run cost
 
-The run budget is not met. The whole clean-clone `.ci/run` of commit 13f00eb took 375 CPU minutes (55 minutes of wall time on 8 cores), against a target of 200 and a ceiling of 300, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
+The run budget is not met. The whole clean-clone `.ci/run` of commit 92d3071 took 333 CPU minutes (49 minutes of wall time on 8 cores), against a target of 200 and a ceiling of 300, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
 
 | Part | Wall time, s | CPU minutes |
 |---|---|---|
-| make test (build, pytest, both sign-off configurations) | 2,587 | 317.3 |
-| make function (five stand-in runs, five at a time) | 736 | 57.8 |
-| all | 3,323 | 375.1 |
+| make test (build, pytest, both sign-off configurations) | 2,361 | 288.2 |
+| make function (five stand-in runs, five at a time) | 570 | 45.1 |
+| all | 2,931 | 333.3 |
 
 The minutes of each testbench in the trimlink sign-off of that run, from `design/run_costs.py` on its run folders (one ngspice thread a run, eight runs at a time on 8 cores, so a run's wall time is about its CPU time):
 
 | Testbench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| pvr | 50 | 201.5 | 4.9 |
-| sense | 100 | 32.0 | 1.1 |
-| timed | 10 | 20.7 | 2.5 |
-| macro | 5 | 16.8 | 5.2 |
-| powerup | 3 | 11.3 | 7.3 |
-| readback | 6 | 7.6 | 1.4 |
-| reg | 15 | 7.2 | 0.6 |
-| iread | 20 | 3.9 | 0.2 |
-| stress | 2 | 2.4 | 2.4 |
-| trim | 50 | 2.4 | 0.1 |
+| pvr | 50 | 197.7 | 5.3 |
+| sense | 100 | 26.8 | 0.8 |
+| timed | 10 | 16.0 | 2.0 |
+| macro | 5 | 10.7 | 2.7 |
+| powerup | 3 | 10.1 | 6.1 |
+| readback | 6 | 8.9 | 1.6 |
+| reg | 15 | 6.2 | 0.5 |
+| iread | 20 | 3.0 | 0.2 |
+| stress | 2 | 2.2 | 2.2 |
 | flow | 1 | 1.7 | 1.7 |
-| loops | 5 | 1.5 | 0.4 |
-| reg_startup | 5 | 1.5 | 0.3 |
-| access | 1 | 1.4 | 1.4 |
-| prog | 2 | 0.9 | 0.5 |
+| access | 1 | 1.7 | 1.7 |
+| trim | 50 | 1.6 | 0.0 |
+| prog | 2 | 1.2 | 0.6 |
+| reg_startup | 5 | 1.1 | 0.3 |
+| loops | 5 | 1.1 | 0.3 |
 | model | 5 | 0.7 | 0.2 |
-| idle | 1 | 0.3 | 0.3 |
+| idle | 1 | 0.4 | 0.4 |
 | efuse | 5 | 0.0 | 0.0 |
 | sequencer | 1 | 0.0 | 0.0 |
-| all | 287 | 313.9 | 7.3 |
+| all | 287 | 291.2 | 6.1 |
 
-No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 10.8 to 12.2 each. The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points a run at about 7 ms a Newton iteration for the 965 MOS instances of the read path (design notes, Cost of the program-verify-read testbench). On a machine shared with other runs the same work took up to a fifth longer.
+No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 8.6 to 9.5 each. The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points and 52,000 Newton iterations a run for the 4,157 equations of the read path, 157 CPU seconds for one run alone and about half as long again with eight at a time (design notes, Cost of the program-verify-read testbench). The earlier CI run of commit 13f00eb, whose pvr testbench still held the data latch, took 375 CPU minutes in all; the stand-in's macro runs, the same in both, took 57.8 minutes there and 45.1 here, so two CI runs on this machine differ by about a fifth.
 
 ## Set-up
 
