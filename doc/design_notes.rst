@@ -220,7 +220,7 @@ Cost of the program-verify-read testbench
 
    The three transients also cost two more operating points, and at typical the second one failed for mismatch sample 2 (gmin and source stepping, then ngspice's transient operating point, ``signoff sim`` of the pvr testbench at typical with 2 samples, 2026-12-25). The testbench is now one transient from one operating point: it pauses 25 ns after RD has fallen, with every word line low and no current in any link, alters the links of the next group, and resumes. Resuming after the alter had failed to converge on its first step in an earlier form of the testbench, which held the whole macro and had no VDD source (Program-verify-read with VDD left open); in this form both samples at typical ran through and gave 4.86e-8 to 4.92e-8 of VDDD and 1.0 (the same ``signoff sim``, 2026-12-25). One run takes 15,175 time points, 51,365 Newton iterations and 350 CPU seconds, 5.8 CPU minutes, about 6.8 ms an iteration (ngspice's resource report of a copy of the sample 1 deck, run alone). The rows' 50 runs then cost about 290 CPU minutes, which is still over the run budget. The state of the strong switch gates is now part of the operating-point hint of the read testbenches (off, with RD low), because without it sample 2 at typical failed its operating point again once the precharge start had changed (Precharge at the end of a read). With the hint, the rows' 50 runs took 198 CPU minutes (``signoff sim`` of the pvr testbench at every corner and sample, schematic periphery with the extracted array, 2026-12-25, five runs at a time). 48 runs give 3.1e-9 to 3.9e-6 of VDDD for a 10 kohm link and 1.0 for 50 kohm links. Sample 9 at typical and sample 4 at sf failed their operating point in every fallback of ngspice, so the PFb rows are open with a 'tool:' reason and the stand-in's figures for those two samples (signoff/pending).
 
-   A program-verify-read holds every write enable low, so the data latch only holds the byte that the PGM pulses loaded, all ones, and its 160 MOS instances took part in every run without taking part in any figure. The testbench now ties each data output to VDDD through 1 kohm in place of the latch, as the readback testbench ties them to VSS, and no longer sets the latches' initial state. Two hand copies of the typical sample 1 deck of the clean-clone CI run of commit 92d3071, one with the latch put back, run two at a time on an otherwise idle machine with the kit's PSP103 (2026-12-25), give the saving: 157.0 against 181.5 CPU seconds, 13.5 % less, with 4,157 against 4,717 circuit equations and about 3.0 against 3.7 ms an iteration, though the run without the latch took 15,269 time points and 51,957 iterations against 14,182 and 48,214. In that CI run the rows' 50 runs took 197.7 CPU minutes, against 201.5 in the run of commit 13f00eb, because eight runs at a time on 8 cores take about half as long again as one run alone, and the stand-in's five macro runs, not changed at all, took 45.1 minutes against 57.8, so two CI runs differ by more than this change saves. Leaving 160 devices out also changes the mismatch draw of every device after them, since the draws follow the netlist's order: the same sample number now names another circuit (5.274e-8 of VDDD in place of 4.956e-8 for typical sample 1, both at leakage level), and the samples whose operating point fails every fallback moved from 9 at typical and 4 at sf to 7 at typical and 2 at sf. The 48 other runs give 3.1e-9 to 4.0e-6 of VDDD for a 10 kohm link and 0.999998 to 1.0 for 50 kohm links (the same CI run). The stand-in gives 5.13e-8 for typical sample 7 and 1.69e-8 for sf sample 2, and for typical sample 1 and sf sample 1 it prints what the kit's model prints to four and to eleven digits (``signoff sim design/standin.toml pfb_weak_blow --corner typical --samples 7``, and ``--corner sf --samples 2``, 3.9 to 4.8 CPU minutes a run, 2026-12-25).
+   A program-verify-read holds every write enable low, so the data latch only holds the byte that the PGM pulses loaded, all ones, and its 160 MOS instances took part in every run without taking part in any figure. The testbench now ties each data output to VDDD through 1 kohm in place of the latch, as the readback testbench ties them to VSS, and no longer sets the latches' initial state. Two hand copies of the typical sample 1 deck of the clean-clone CI run of commit 92d3071, one with the latch put back, run two at a time on an otherwise idle machine with the kit's PSP103 (2026-12-25), give the saving: 157.0 against 181.5 CPU seconds, 13.5 % less, with 4,157 against 4,717 circuit equations and about 3.0 against 3.7 ms an iteration, though the run without the latch took 15,269 time points and 51,957 iterations against 14,182 and 48,214. In that CI run the rows' 50 runs took 197.7 CPU minutes, against 201.5 in the run of commit 13f00eb, and in a second clean-clone CI run of the same testbenches (commit be738ad, documents changed only) 154.2. Eight runs at a time on 8 cores take about half as long again as one run alone, and the spread between CI runs is as large as this change saves: the stand-in's five macro runs, not changed at all, took 57.8, 45.1 and 52.1 minutes in those three runs. Leaving 160 devices out also changes the mismatch draw of every device after them, since the draws follow the netlist's order: the same sample number now names another circuit (5.274e-8 of VDDD in place of 4.956e-8 for typical sample 1, both at leakage level), and the samples whose operating point fails every fallback moved from 9 at typical and 4 at sf to 7 at typical and 2 at sf. The 48 other runs give 3.1e-9 to 4.0e-6 of VDDD for a 10 kohm link and 0.999998 to 1.0 for 50 kohm links (the same CI run). The stand-in gives 5.13e-8 for typical sample 7 and 1.69e-8 for sf sample 2, and for typical sample 1 and sf sample 1 it prints what the kit's model prints to four and to eleven digits (``signoff sim design/standin.toml pfb_weak_blow --corner typical --samples 7``, and ``--corner sf --samples 2``, 3.9 to 4.8 CPU minutes a run, 2026-12-25).
 
 Crossings
    ``make crossings`` first named a testbench that does not exist and asked for one mismatch sample, which ``signoff sim`` refuses, and the link model's testbench cannot run there because it has no supply. With those mended it ran on 2026-12-24 (doc/crossings.rst names the commits), and the reg runs, made before KLU, took most of its time. Every row met at every crossing except two cases. The idle current at ff, 85 C and 3.3 V is 25.96 uA, where the specification gives 20 uA at typical only, because the regulator's bias current grows at the fast corner. The reg run at ff with wcs passives, 3.6 V and -40 C failed its operating point. The idle current stays listed in signoff/pending. The reg run, repeated with the present reg testbench and the kit's model, converges in dynamic gmin stepping and gives V2V 1.990 V idle and 2.031 V at the strobe (``signoff sim design/crossings.toml reg --corner ff_passives_wcs --at temp=-40``, extracted array, 2026-12-24, 0.8 CPU minutes), so it is no longer listed.

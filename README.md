@@ -69,40 +69,40 @@ The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the m
 
 ## Run cost
 
-The run budget is not met. The whole clean-clone `.ci/run` of commit 92d3071 took 333 CPU minutes (49 minutes of wall time on 8 cores), against a target of 200 and a ceiling of 300, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
+The run budget is not met. Two clean-clone `.ci/run`s of the same circuits and testbenches on 2026-12-25 took 291.8 CPU minutes (commit be738ad, 44 minutes of wall time on 8 cores) and 333.3 CPU minutes (commit 92d3071, 49 minutes), against a target of 200 and a ceiling of 300, so the ceiling holds in one run and not in the other, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
 
-| Part | Wall time, s | CPU minutes |
-|---|---|---|
-| make test (build, pytest, both sign-off configurations) | 2,361 | 288.2 |
-| make function (five stand-in runs, five at a time) | 570 | 45.1 |
-| all | 2,931 | 333.3 |
+| Part | be738ad: wall time, s | CPU minutes | 92d3071: wall time, s | CPU minutes |
+|---|---|---|---|---|
+| make test (build, pytest, both sign-off configurations) | 1,969 | 239.6 | 2,361 | 288.2 |
+| make function (five stand-in runs, five at a time) | 663 | 52.1 | 570 | 45.1 |
+| all | 2,632 | 291.8 | 2,931 | 333.3 |
 
-The minutes of each testbench in the trimlink sign-off of that run, from `design/run_costs.py` on its run folders (one ngspice thread a run, eight runs at a time on 8 cores, so a run's wall time is about its CPU time):
+The minutes of each testbench in the trimlink sign-off of the run of be738ad, from `design/run_costs.py` on its run folders (one ngspice thread a run, eight runs at a time on 8 cores, so a run's wall time is about its CPU time):
 
 | Testbench | Runs | CPU minutes | Longest run, minutes |
 |---|---|---|---|
-| pvr | 50 | 197.7 | 5.3 |
-| sense | 100 | 26.8 | 0.8 |
-| timed | 10 | 16.0 | 2.0 |
-| macro | 5 | 10.7 | 2.7 |
-| powerup | 3 | 10.1 | 6.1 |
-| readback | 6 | 8.9 | 1.6 |
-| reg | 15 | 6.2 | 0.5 |
-| iread | 20 | 3.0 | 0.2 |
-| stress | 2 | 2.2 | 2.2 |
-| flow | 1 | 1.7 | 1.7 |
-| access | 1 | 1.7 | 1.7 |
+| pvr | 50 | 154.2 | 3.9 |
+| sense | 100 | 22.1 | 0.7 |
+| timed | 10 | 16.2 | 2.0 |
+| macro | 5 | 9.7 | 2.4 |
+| powerup | 3 | 9.6 | 6.1 |
+| readback | 6 | 7.0 | 1.2 |
+| reg | 15 | 5.8 | 0.4 |
+| iread | 20 | 3.1 | 0.2 |
+| stress | 2 | 2.1 | 2.1 |
 | trim | 50 | 1.6 | 0.0 |
-| prog | 2 | 1.2 | 0.6 |
-| reg_startup | 5 | 1.1 | 0.3 |
-| loops | 5 | 1.1 | 0.3 |
-| model | 5 | 0.7 | 0.2 |
-| idle | 1 | 0.4 | 0.4 |
+| access | 1 | 1.3 | 1.3 |
+| flow | 1 | 1.3 | 1.3 |
+| reg_startup | 5 | 1.0 | 0.2 |
+| loops | 5 | 1.0 | 0.3 |
+| prog | 2 | 0.9 | 0.4 |
+| model | 5 | 0.5 | 0.1 |
+| idle | 1 | 0.3 | 0.3 |
 | efuse | 5 | 0.0 | 0.0 |
 | sequencer | 1 | 0.0 | 0.0 |
-| all | 287 | 291.2 | 6.1 |
+| all | 287 | 237.7 | 6.1 |
 
-No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 8.6 to 9.5 each. The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points and 52,000 Newton iterations a run for the 4,157 equations of the read path, 157 CPU seconds for one run alone and about half as long again with eight at a time (design notes, Cost of the program-verify-read testbench). The earlier CI run of commit 13f00eb, whose pvr testbench still held the data latch, took 375 CPU minutes in all; the stand-in's macro runs, the same in both, took 57.8 minutes there and 45.1 here, so two CI runs on this machine differ by about a fifth.
+No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 9.6 to 11.0 each (8.6 to 9.5 in the run of 92d3071). The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points and 52,000 Newton iterations a run for the 4,157 equations of the read path, 157 CPU seconds for one run alone and about 3 to 4 minutes with eight at a time (design notes, Cost of the program-verify-read testbench). In the run of 92d3071 the same 50 runs took 197.7 CPU minutes, and in the run of 13f00eb, whose pvr testbench still held the data latch, 201.5 (375 CPU minutes in all), so two CI runs on this machine differ by up to a fifth.
 
 ## Set-up
 
