@@ -35,7 +35,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | Row | Limit | Result | Conditions | From | Run |
 |---|---|---|---|---|---|
 | array_program_current | 10 mA or more | 13.84 mA | slow, 3.13 V, 85 C | extracted array alone, with its rsil links | CI run (fuse_array) |
-| function_typical, function | 0 bits | 0 bits at every corner with the Newton-limited model, reading back 0x0F, 0x30, 0x40 and 0x80. With the kit's model every run stops with 'timestep too small' (typical at 8.28 us of 15.07 us, slow 5.34, fast 1.02, sf 5.30, fs 8.25), so both rows are open | five corners | extracted array | stand-in, CI run |
+| function_typical, function | 0 bits | 0 bits at every corner with the Newton-limited model, reading back 0x0F, 0x30, 0x40 and 0x80. With the kit's model every run stops with 'timestep too small' (typical at 5.30 us of 15.07 us, slow 5.34, fast 1.02, sf 5.30, fs 5.29, in the CI run of be738ad), so both rows are open | five corners | extracted array | stand-in, CI run |
 | v2v_untrimmed | 1.8 to 2.2 V | 1.987 to 1.992 V | five corners, idle and full-row read | extracted array | CI run |
 | v2v_trimmed | 4 % or less | 0.02 to 1.14 % | five corners, 10 samples | schematic | CI run |
 | v2v_read_window (own) | 1.8 to 2.2 V | 1.978 to 1.993 V | five corners, -40 and 85 C, four full-row reads back to back | extracted array | CI run |
