@@ -69,7 +69,7 @@ The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the m
 
 ## Run cost
 
-The run budget is not met. Two clean-clone `.ci/run`s of the same circuits and testbenches on 2026-12-25 took 291.8 CPU minutes (commit be738ad, 44 minutes of wall time on 8 cores) and 333.3 CPU minutes (commit 92d3071, 49 minutes), against a target of 200 and a ceiling of 300, so the ceiling holds in one run and not in the other, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
+The run budget is not met. Three clean-clone `.ci/run`s of the same circuits and testbenches on 2026-12-25 took 291.8 CPU minutes (commit be738ad, 44 minutes of wall time on 8 cores), 333.3 CPU minutes (commit 92d3071, 49 minutes) and 340.9 CPU minutes (commit f169aba, 53 minutes: make test 288.5, make function 52.4), against a target of 200 and a ceiling of 300, so the ceiling holds in one run of three, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
 
 | Part | be738ad: wall time, s | CPU minutes | 92d3071: wall time, s | CPU minutes |
 |---|---|---|---|---|
