@@ -1,4 +1,4 @@
-* vddd_monitor: VDD-domain VDDD detector, hold high below about 0.9 V
+* vddd_monitor: VDD-domain VDDD detector, hold high below about 0.9 V while VDDD rises after VDD, not after VDDD falls
 .subckt vddd_monitor hold vddd vdd vss
 
 * reference branch

@@ -122,10 +122,13 @@ Timing
    * - A and TM_EN stable
      - while RD is high
      -
+   * - first read after VDD reaches 90 %
+     - 20 us or more
+     - at power-up, or after VDD has been below 2.3 V. This is the regulator start-up limit. Until V2V has settled, the read current of an intact link rises with V2V
 
 A read is self-timed from the rising edge of RD: the bit lines are held at 0 V, then the word line and the selected pull-up turn on, and the sense inverters are latched a fixed delay later.
 
-The supplies may come up in either order. Until VDDD is present, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first, or VDDD fall, without blowing a link. The largest link current during power-up with PGM and DIN high, in either supply order, is at most 0.54 uA, at slow (0.17 uA at fast; extracted array, clean-clone CI run of commit 13f00eb).
+The supplies may come up in either order. While VDDD comes up after VDD, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first without blowing a link. The monitor does not hold them after VDDD falls with VDD up, so at power-down VDD must be removed first, or VDDD must stay up until VDD is down. The largest link current during power-up with PGM and DIN high, in either supply order, on 20 us supply ramps with the second supply 1 ms after the first, is at most 0.54 uA, at slow (0.17 uA at fast; extracted array, clean-clone CI run of commit 13f00eb).
 
 Programming a byte
 ------------------
@@ -196,7 +199,7 @@ All figures come from the clean-clone CI run of commit 13f00eb (2026-12-25), eac
      - 3.37 to 4.13 (as above)
      - 3.25 to 4.03
      - extracted
-   * - regulator start-up (us)
+   * - regulator start-up on a 10 us VDD ramp (us)
      - 20 or less
      - 2.31
      - 10.21

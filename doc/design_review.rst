@@ -222,3 +222,8 @@ The second release was read again by running single testbenches outside CI, some
      - serious
      - One transient from one operating point, paused in a read gap to alter the links of the next group (design notes, Cost of the program-verify-read testbench).
      - pvr (pfb_weak_blow, pfb_good_blow), tests/test_pvr_bench.py
+   * - Q11
+     - With VDD up, vddd_monitor does not hold the drivers after VDDD falls, because no branch conducts without VDDD.
+     - serious
+     - The datasheet and README require VDD to be removed first at power-down.
+     - no testbench lowers VDDD

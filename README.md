@@ -40,7 +40,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | v2v_trimmed | 4 % or less | 0.02 to 1.14 % | five corners, 10 samples | schematic | CI run |
 | v2v_read_window (own) | 1.8 to 2.2 V | 1.978 to 1.993 V | five corners, -40 and 85 C, four full-row reads back to back | extracted array | CI run |
 | loop_phase_margin | 45 degrees or more | 74.81 degrees worst (fast) | five corners, three loop states | extracted array as the load | CI run |
-| reg_startup | 20 us or less | 2.31 to 10.21 us | five corners | extracted array | CI run |
+| reg_startup | 20 us or less | 2.31 to 10.21 us | five corners, 10 us VDD ramp | extracted array | CI run |
 | bias_startup, load_bias_startup (own) | 20 us or less | 0.88 to 1.51 us, 4.13 to 13.13 us | five corners | extracted array | CI run |
 | read_current | 100 uA or less | 58.6 to 76.8 uA | five corners, -40 and 85 C | extracted array | CI run |
 | read_current_mismatch (own) | 90 uA or less | 84.1 uA at most | fast, -40 C, 10 samples | extracted array | CI run |
@@ -54,7 +54,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | program_current | 10 mA or more | 14.34 mA (19.30 mA at fast, 3.47 V, 85 C) | slow, 3.13 V, 85 C | schematic array | CI run |
 | unselected_current | 1 uA or less | 0.014 uA | 3.47 V, 85 C, fast process | schematic array | CI run |
 | standby_current | 20 uA or less | 14.69 uA | typical, 3.3 V | extracted array | CI run |
-| powerup_link_current (own) | 100 uA or less | 0.17 to 0.54 uA | typical, slow and fast, each supply first | extracted array | CI run |
+| powerup_link_current (own) | 100 uA or less | 0.17 to 0.54 uA | typical, slow and fast, each supply first, on 20 us supply ramps, the second supply 1 ms after the first | extracted array | CI run |
 | stress_vgs, stress_vds (own) | 3.6 V or less | 3.679 V, 3.691 V, unmet | fast | extracted array | CI run |
 | stress_short_devices (own) | 0 devices | 0 | fast | extracted array | CI run |
 | link model rows (own) | as in signoff/trimlink.toml | no blow at 0.9 i_blow, blow in 1.090 t_blow at 1.1 i_blow, r_blown within 0 %, r_intact 75 ohm; no blow after a pulse of 0.95 t_blow, nor after two of them 10 us apart, and a 10 kohm link stays at 10 kohm through a retry | five corners | link model alone | CI run |
@@ -139,7 +139,9 @@ A link is programmed by setting A and DIN and pulsing PGM. The selected SL rises
 
 A read is self-timed from the rising edge of RD. The bit lines are held at 0 V until RD rises. Then the word line and the selected pull-up turn on, and a fixed delay later a strobe copies the sense outputs into the DOUT latches. RD, A and TM_EN must stay stable until the access time has passed, and DOUT holds until the next read. A program-verify-read is a read with TM_EN high, and PFb is valid after the access time while TM_EN stays high. To program and verify a byte, every column of the byte is pulsed (with its own DIN) before the PVR, because PFb compares all eight latches.
 
-While VDDD is below about 0.9 V, vddd_monitor holds every SL, PD and RWL low, so VDD may rise first or VDDD fall without blowing a link. RSTb does the same from the VDDD side until the host's own logic is out of reset.
+While VDDD comes up after VDD and is below about 0.9 V, vddd_monitor holds every SL, PD and RWL low, so VDD may rise first without blowing a link. RSTb does the same from the VDDD side until the host's own logic is out of reset. The monitor does not hold them once VDDD falls with VDD up, so at power-down VDD must be removed first, or VDDD must stay up until VDD is down.
+
+First read after VDD reaches 90 % (at power-up, or after VDD has been below 2.3 V): 20 us or more, the regulator start-up limit. Until V2V has settled, the read current of an intact link rises with V2V.
 
 ## Layout of the repository
 
