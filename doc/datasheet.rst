@@ -128,7 +128,7 @@ Timing
 
 A read is self-timed from the rising edge of RD: the bit lines are held at 0 V, then the word line and the selected pull-up turn on, and the sense inverters are latched a fixed delay later.
 
-The supplies may come up in either order. While VDDD comes up after VDD, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first without blowing a link. The monitor does not hold them after VDDD falls with VDD up, so at power-down VDD must be removed first, or VDDD must stay up until VDD is down. The largest link current during power-up with PGM and DIN high, in either supply order, on 20 us supply ramps with the second supply 1 ms after the first, is at most 0.54 uA, at slow (0.17 uA at fast; extracted array, clean-clone CI run of commit 13f00eb).
+The supplies may come up in either order. While VDDD comes up after VDD, the VDDD monitor holds every source line, column driver and word line low, so VDD may rise first without blowing a link. The monitor cannot be relied on to hold them once VDDD falls with VDD up, so at power-down VDD must be removed first, or VDDD must stay up until VDD is down. The largest link current during power-up with PGM and DIN high, in either supply order, on 20 us supply ramps with the second supply 1 ms after the first, is at most 0.54 uA, at slow (0.17 uA at fast; extracted array, clean-clone CI run of commit 13f00eb).
 
 Programming a byte
 ------------------

@@ -275,7 +275,7 @@ Read rail through the whole read
    Over four full-row reads back to back (the second 50 ns after the first, the third on the V2V peak after the second and the fourth on the dip after the third), V2V stays within 1.977 and 1.993 V at every corner at -40 and 85 C, and the timed read flips within -0.6 to +3.1 % of the DC flip of the same read path, normal and program-verify-read (reg and timed testbenches, schematic periphery with the extracted array, ``signoff sim`` at each corner, 2026-12-24 and 2026-12-25). The shortest RD low time, 50 ns, is now in the datasheet. Standby current fell to about 10 uA at typical, because the idle boost and bleed circuits are gone. One reg run costs about 0.4 CPU minutes and one timed run 2.5 to 2.7.
 
 Read current before the rail has settled
-   At power-up V2V follows VDD up before the regulator's loop takes hold, and the PMOS pass device cannot pull it down, so only the load on V2V brings it back to 2.0 V. Both bit-line loads mirror V_T / R_ref, with V_T from the replica inverter on V2V, so a read made in that time draws more than the settled read current in an intact link. The same happens when VDD falls and returns while VDDD stays up. The circuit is unchanged, and the datasheet and README give 20 us, the regulator start-up limit, from VDD reaching 90 % to the first read. No testbench of the project reads during start-up, and read_current is taken with V2V settled.
+   At power-up V2V follows VDD up before the regulator's loop takes hold, and the PMOS pass device cannot pull it down, so only the load on V2V brings it back to 2.0 V. Both bit-line loads mirror V_T / R_ref, with V_T from the replica inverter on V2V, so a read made in that time draws more than the settled read current in an intact link. The same happens when VDD falls and returns while VDDD stays up. The circuit is unchanged, and the datasheet gives the wait before the first read. No testbench of the project reads during start-up, and read_current is taken with V2V settled.
 
 Read path (bl_bias, dout_buffer)
 --------------------------------
@@ -318,7 +318,7 @@ First VDDD monitor
    Its trip ran from 0.68 to 0.90 V and followed R strongly, at 0.55 uA. It was resized so that rhigh's negative temperature coefficient and the fall of mobility cancel the fall of Vth, and judged from DC sweeps, since ramps had made the 20 mV hysteresis look like 0.12 V.
 
 VDDD monitor at power-down
-   xmref has its gate on VDDD, so once VDDD falls with VDD up no current reaches xmcopy, and xmsense is off too. The sense node then keeps its low state, moved only by leakage, so hold can stay low with VDDD at 0 V and leave every SL, PD and RWL to shifters whose input supply is gone. xcup sets the held state only while VDD rises. The monitor is unchanged, and the datasheet and README require VDD to be removed first at power-down, or VDDD to stay up until VDD is down. No testbench of the project lowers VDDD.
+   xmref has its gate on VDDD, so once VDDD falls with VDD up no current reaches xmcopy, and xmsense is off too. The sense node then keeps its low state, moved only by leakage, so hold can stay low with VDDD at 0 V and leave every SL, PD and RWL to shifters whose input supply is gone. xcup sets the held state only while VDD rises. The monitor is unchanged, and the datasheet gives the supply order at power-down. No testbench of the project lowers VDDD.
 
 Power-up testbench at the slow corner
    ngspice's default maximum step of 32 us stopped the run with 'timestep too small' while VDD passed 0.6 to 0.7 V. The supply ramps are now written as 2 us PWL segments. A PGM falling edge written as 1 us by mistake caused a second stall and is now 1 ns.

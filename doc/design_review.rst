@@ -223,7 +223,7 @@ The second release was read again by running single testbenches outside CI, some
      - One transient from one operating point, paused in a read gap to alter the links of the next group (design notes, Cost of the program-verify-read testbench).
      - pvr (pfb_weak_blow, pfb_good_blow), tests/test_pvr_bench.py
    * - Q11
-     - With VDD up, vddd_monitor does not hold the drivers after VDDD falls, because no branch conducts without VDDD.
+     - With VDD up, vddd_monitor can release the drivers after VDDD falls, because no branch conducts without VDDD.
      - serious
-     - The datasheet and README require VDD to be removed first at power-down.
+     - The datasheet gives the supply order at power-down (design notes, VDDD monitor at power-down).
      - no testbench lowers VDDD

@@ -139,7 +139,7 @@ A link is programmed by setting A and DIN and pulsing PGM. The selected SL rises
 
 A read is self-timed from the rising edge of RD. The bit lines are held at 0 V until RD rises. Then the word line and the selected pull-up turn on, and a fixed delay later a strobe copies the sense outputs into the DOUT latches. RD, A and TM_EN must stay stable until the access time has passed, and DOUT holds until the next read. A program-verify-read is a read with TM_EN high, and PFb is valid after the access time while TM_EN stays high. To program and verify a byte, every column of the byte is pulsed (with its own DIN) before the PVR, because PFb compares all eight latches.
 
-While VDDD comes up after VDD and is below about 0.9 V, vddd_monitor holds every SL, PD and RWL low, so VDD may rise first without blowing a link. RSTb does the same from the VDDD side until the host's own logic is out of reset. The monitor does not hold them once VDDD falls with VDD up, so at power-down VDD must be removed first, or VDDD must stay up until VDD is down.
+While VDDD comes up after VDD and is below about 0.9 V, vddd_monitor holds every SL, PD and RWL low, so VDD may rise first without blowing a link. RSTb does the same from the VDDD side until the host's own logic is out of reset. The monitor cannot be relied on to hold them once VDDD falls with VDD up, so at power-down VDD must be removed first, or VDDD must stay up until VDD is down.
 
 First read after VDD reaches 90 % (at power-up, or after VDD has been below 2.3 V): 20 us or more, the regulator start-up limit. Until V2V has settled, the read current of an intact link rises with V2V.
 
