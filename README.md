@@ -35,7 +35,7 @@ The array is drawn (a gdstk script places the kit's devices, with each link draw
 | Row | Limit | Result | Conditions | From | Run |
 |---|---|---|---|---|---|
 | array_program_current | 10 mA or more | 13.84 mA | slow, 3.13 V, 85 C | extracted array alone, with its rsil links | CI run (fuse_array) |
-| function_typical, function | 0 bits | 0 bits at every corner with the Newton-limited model, reading back 0x0F, 0x30, 0x40 and 0x80. With the kit's model every run stops with 'timestep too small' (typical at 5.30 us of 15.07 us, slow 5.34, fast 1.02, sf 5.30, fs 5.29, in the CI run of be738ad), so both rows are open | five corners | extracted array | stand-in, CI run |
+| function_typical, function | 0 bits | 0 bits at every corner with the Newton-limited model, reading back 0x0F, 0x30, 0x40 and 0x80. With the kit's model every run stops with 'timestep too small' (typical at 5.30 us of 15.07 us, slow 5.34, fast 1.02, sf 5.30, fs 5.29, in the CI run of be738ad, and typical at 8.28 us and fs at 8.25 us in the CI run of 981651b), so both rows are open | five corners | extracted array | stand-in, CI run |
 | v2v_untrimmed | 1.8 to 2.2 V | 1.987 to 1.992 V | five corners, idle and full-row read | extracted array | CI run |
 | v2v_trimmed | 4 % or less | 0.02 to 1.14 % | five corners, 10 samples | schematic | CI run |
 | v2v_read_window (own) | 1.8 to 2.2 V | 1.978 to 1.993 V | five corners, -40 and 85 C, four full-row reads back to back | extracted array | CI run |
@@ -69,7 +69,7 @@ The datasheet is `doc/datasheet.rst`, and the fuse-distribution yield from the m
 
 ## Run cost
 
-The run budget is not met. Three clean-clone `.ci/run`s of the same circuits and testbenches on 2026-12-25 took 291.8 CPU minutes (commit be738ad, 44 minutes of wall time on 8 cores), 333.3 CPU minutes (commit 92d3071, 49 minutes) and 340.9 CPU minutes (commit f169aba, 53 minutes: make test 288.5, make function 52.4), against a target of 200 and a ceiling of 300, so the ceiling holds in one run of three, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
+The run budget is not met. Three clean-clone `.ci/run`s of the same circuits and testbenches on 2026-12-25 took 291.8 CPU minutes (commit be738ad, 44 minutes of wall time on 8 cores), 333.3 CPU minutes (commit 92d3071, 49 minutes) and 340.9 CPU minutes (commit f169aba, 53 minutes: make test 288.5, make function 52.4), and a fourth on 2026-12-26 took 476.6 CPU minutes (commit 981651b, 71 minutes: make test 392.8, make function 83.8), against a target of 200 and a ceiling of 300, so the ceiling holds in one run of four, and it is listed in `signoff/pending` as run_budget. `.ci/run` prints the CPU time of each part:
 
 | Part | be738ad: wall time, s | CPU minutes | 92d3071: wall time, s | CPU minutes |
 |---|---|---|---|---|
@@ -102,7 +102,7 @@ The minutes of each testbench in the trimlink sign-off of the run of be738ad, fr
 | sequencer | 1 | 0.0 | 0.0 |
 | all | 287 | 237.7 | 6.1 |
 
-No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 9.6 to 11.0 each (8.6 to 9.5 in the run of 92d3071). The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points and 52,000 Newton iterations a run for the 4,157 equations of the read path, 157 CPU seconds for one run alone and about 3 to 4 minutes with eight at a time (design notes, Cost of the program-verify-read testbench). In the run of 92d3071 the same 50 runs took 197.7 CPU minutes, and in the run of 13f00eb, whose pvr testbench still held the data latch, 201.5 (375 CPU minutes in all), so two CI runs on this machine differ by up to a fifth.
+No sign-off run took more than 12 CPU minutes, and the stand-in's macro runs took 9.6 to 11.0 each (8.6 to 9.5 in the run of 92d3071). The program-verify-read rows are two thirds of the sign-off: 50 runs of nine program-verify-reads each, about 15,000 time points and 52,000 Newton iterations a run for the 4,157 equations of the read path, 157 CPU seconds for one run alone and about 3 to 4 minutes with eight at a time (design notes, Cost of the program-verify-read testbench). In the run of 92d3071 the same 50 runs took 197.7 CPU minutes, in the run of 981651b 232.3, and in the run of 13f00eb, whose pvr testbench still held the data latch, 201.5 (375 CPU minutes in all), so CI runs of the same testbenches on this machine differ by up to a half.
 
 ## Set-up
 
